@@ -1,0 +1,41 @@
+# Buds
+
+Buds sizes a 6T SRAM bitcell on SKY130 for a 1.2 V supply and calibrates a programmable weak-cell test for it.
+The cell uses the kit's low-Vt devices (sky130_fd_pr__nfet_01v8_lvt and sky130_fd_pr__pfet_01v8_lvt, the pfet at
+L >= 0.35 um). The test is the read current ratio technique of "Weak Cell Detection in Deep-Submicron SRAMs: A
+Programmable Detection Technique" (Section V), in which eight cells of a column hold k zeros and set the level of
+the floating bitlines that are then applied to the cell under test.
+
+The sizes are kept in `design/sizing.toml`. The schematics are drawn in xschem, the layouts are drawn by our own
+klayout.db scripts under the logic rules, and the benches are ngspice decks. Every block is judged by `signoff`
+after extraction at the five corners of the specification (`signoff/sram6t.limits.toml`).
+
+## Commands
+
+| command | what it does |
+| --- | --- |
+| `make` | the main job: builds the netlists and layouts, extracts them and runs the sign-off |
+| `make test` | the tests |
+
+Other targets: `make size` writes a first sizing from the hand equations, `make netlists`, `make layout`,
+`make extract` and `make signoff`. Built files go to `build/`.
+
+## Sign-off
+
+`signoff` is the project's sign-off and must be installed. `signoff run signoff/sram6t.toml` runs DRC and LVS on
+every layout, extracts it and simulates the benches on the extracted netlists at every corner and with mismatch.
+Only a last line of SIGNOFF PASS is signed off. What is not met or not built yet is listed in `signoff/pending`,
+which CI prints.
+
+## Tools
+
+| tool | use |
+| --- | --- |
+| ngspice | every simulation |
+| xschem | schematics and their netlists, with the kit's xschemrc |
+| KLayout (Python module `klayout`) | layout scripts and pictures |
+| Magic, netgen | DRC, LVS and extraction, through `signoff` |
+| Python 3.11 with numpy, scipy, pytest | the package and its tests |
+
+The SKY130 kit must be installed under `$PDK_ROOT` (sky130A). `.ci/run` installs the Python packages and checks
+the rest. Every package named in the plan is served, so nothing has been replaced.
