@@ -6,7 +6,7 @@ CELLS = bitcell
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all size netlists layout extract signoff test clean
+.PHONY: all size netlists layout picture extract signoff test clean
 
 all: netlists layout extract signoff
 
@@ -34,6 +34,11 @@ layout: $(LAYOUTS)
 build/gds/bitcell.gds: design/sizing.toml $(wildcard buds/layout/*.py)
 	@mkdir -p $(@D)
 	$(PYTHON) -m buds.layout.bitcell $@
+
+doc/bitcell.png: build/gds/bitcell.gds buds/layout/picture.py
+	$(PYTHON) -m buds.layout.picture $< $@
+
+picture: doc/bitcell.png
 
 # SIGN-OFF
 extract: netlists layout
