@@ -1,0 +1,99 @@
+import pytest
+
+from buds import ngspice, sizing
+
+CASES = sizing.ROOT / "tests" / "cases" / "ngspice"
+EXPECTED = ("read_current", "read_bump", "write_margin")
+
+
+def case(name):
+    return (CASES / f"{name}.log").read_text()
+
+
+# LOGS
+
+def test_good_log():
+    series = ngspice.parse(case("good"), EXPECTED)
+    assert series["read_current"] == [pytest.approx(5.14869e-5)]
+    assert series["write_margin"] == [pytest.approx(0.4676149)]
+    assert series["cross_time"] == [pytest.approx(1.25e-9)]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("garbled", "is no name = number"),
+    ("empty_value", "is no name = number"),
+    ("nan_value", "is no name = number"),
+    ("failed_measure", "measure write_margin failed"),
+    ("missing_value", "no value for read_bump"),
+    ("error_line", "could not find a valid modelname"),
+    ("no_values", "no value printed"),
+])
+def test_bad_logs_raise(name, message):
+    with pytest.raises(ngspice.NgspiceError, match=message):
+        ngspice.parse(case(name), EXPECTED)
+
+
+def test_infinite_value_raises():
+    with pytest.raises(ngspice.NgspiceError, match="is 1e999"):
+        ngspice.parse("read_bump = 1e999\n")
+
+
+# RUNS
+
+VALUE_DECK = """* value
+v1 a 0 1.5
+r1 a 0 1k
+.control
+op
+let current = -i(v1)
+echo "current = $&current"
+echo "threads = $num_threads"
+.endc
+.end
+"""
+
+
+def test_run_collects_values_in_own_folder(tmp_path):
+    result = ngspice.run("value", VALUE_DECK, tmp_path / "value", expected=("current",))
+    assert result.values["current"] == pytest.approx(1.5e-3)
+    assert result.values["threads"] == 1
+    assert (tmp_path / "value" / "run.log").is_file()
+    assert (tmp_path / "value" / ".spiceinit").read_text().startswith("set num_threads=1")
+
+
+def test_failed_measure_in_run_raises(tmp_path):
+    deck = VALUE_DECK.replace("op", "dc v1 0 1 0.1\nmeas dc never find v(a) when v(a)=5")
+    with pytest.raises(ngspice.NgspiceError, match="measure never failed"):
+        ngspice.run("measure", deck, tmp_path / "measure")
+
+
+def test_nonzero_exit_raises(tmp_path):
+    deck = VALUE_DECK.replace(".endc", "quit 3\n.endc")
+    with pytest.raises(ngspice.NgspiceError, match="exit code 3"):
+        ngspice.run("exit", deck, tmp_path / "exit")
+
+
+def test_time_out_raises(tmp_path):
+    deck = VALUE_DECK.replace(".endc", "shell sleep 20\n.endc")
+    with pytest.raises(ngspice.NgspiceError, match="timed out"):
+        ngspice.run("slow", deck, tmp_path / "slow", timeout_s=2)
+
+
+def test_missing_ngspice_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ngspice.NgspiceError, match="not installed"):
+        ngspice.run("none", VALUE_DECK, tmp_path / "none")
+
+
+def test_pool_names_every_failure(tmp_path):
+    decks = {"good": VALUE_DECK, "bad1": VALUE_DECK.replace("1.5", "{nowhere}"), "bad2": VALUE_DECK.replace("op", "op\nfoo")}
+    with pytest.raises(ngspice.NgspiceError, match="2 of 3 runs failed") as error:
+        ngspice.run_many(decks, tmp_path, workers=2, expected=("current",))
+    assert "bad1" in str(error.value) and "bad2" in str(error.value) and "good:" not in str(error.value)
+
+
+def test_pool_results(tmp_path):
+    decks = {f"run{number}": VALUE_DECK.replace("1.5", str(number)) for number in range(1, 4)}
+    results = ngspice.run_many(decks, tmp_path, workers=3, expected=("current",))
+    assert [results[name].values["current"] for name in decks] == pytest.approx([1e-3, 2e-3, 3e-3])
+    assert len({results[name].folder for name in decks}) == 3
