@@ -7,7 +7,7 @@ EXPECTED = ("read_current", "read_bump", "write_margin")
 
 
 def case(name):
-    return (CASES / f"{name}.log").read_text()
+    return (CASES / f"{name}.txt").read_text()
 
 
 # LOGS
