@@ -77,7 +77,7 @@ def _runs(sign, gap):
     return [tuple(run) for run in runs]
 
 
-def lobes(forced_q, forced_qb):
+def lobes(forced_q, forced_qb, notes=None):
     """Largest-square sides (V) of the two lobes as (state q high, state qb high).
 
     forced_q is (q, qb) with q forced, forced_qb is (q, qb) with qb forced. In coordinates turned by 45 degrees
@@ -98,25 +98,35 @@ def lobes(forced_q, forced_qb):
     sign = np.where(np.abs(gap) <= LOBE_TOLERANCE_V, 0, np.sign(gap)).astype(int)
     runs = _runs(sign, np.abs(gap))
 
-    # Along rising v the gap turns from - to + only at the metastable point, and from + to - only at a stable
-    # point, so two lobes read (+) - + (-), where the bracketed runs lie beyond the stable points.
+    # Along rising v the gap turns from - to + at a metastable point and from + to - at a stable one. A leading
+    # + run and a trailing - run lie beyond the outer stable points, and what is left must alternate from - to +.
+    # Runs between the first and the last surround extra stable points near the middle (a read VTC with little
+    # gain there), so they hold neither stored state and are left out.
     pattern = "".join("+" if value > 0 else "-" for value, _ in runs)
-    if pattern not in ("-+", "+-+", "-+-", "+-+-"):
+    first = 1 if pattern.startswith("+") else 0
+    last = len(pattern) - 2 if pattern.endswith("-") else len(pattern) - 1
+    inner = pattern[first:last + 1]
+    if len(inner) < 2 or inner != "-+" * (len(inner) // 2):
         raise SnmError(f"the VTCs do not form two lobes (gap signs {pattern or 'none'} along the diagonal)")
-    first = 1 if pattern[0] == "+" else 0
-    return runs[first][1] / root2, runs[first + 1][1] / root2
+    if len(inner) > 2 and notes is not None:
+        notes.append(f"the VTCs cross {len(inner) + 1} times, so the cell has {len(inner) // 2 - 1} more stable "
+                     f"point(s) between the stored states; the lobes next to the stored states are measured")
+    return runs[first][1] / root2, runs[last][1] / root2
 
 
-def figures(folder, vdd):
+def figures(folder, vdd, notes=None):
     """{name: mV} for both modes: the SNM (smaller lobe) and each lobe under its own name."""
     found = {}
     for mode in MODES:
         forced_q = read_curve(Path(folder) / curve_file(mode, "q"), "q", vdd)
         forced_qb = read_curve(Path(folder) / curve_file(mode, "qb"), "qb", vdd)
+        found_notes = []
         try:
-            lobe_q, lobe_qb = lobes(forced_q, forced_qb)
+            lobe_q, lobe_qb = lobes(forced_q, forced_qb, found_notes)
         except SnmError as error:
             raise SnmError(f"{mode}: {error}") from None
+        if notes is not None:
+            notes += [f"{mode}: {note}" for note in found_notes]
         found[f"{mode}_snm"] = 1e3 * min(lobe_q, lobe_qb)
         found[f"{mode}_snm_lobe_q"] = 1e3 * lobe_q  # state with q high
         found[f"{mode}_snm_lobe_qb"] = 1e3 * lobe_qb  # state with qb high
@@ -128,11 +138,14 @@ def main():
     if not folder or not vdd:
         print("buds.snm: SIGNOFF_DIR and SIGNOFF_VDD must name the run folder and its supply", file=sys.stderr)
         return 2
+    notes = []
     try:
-        found = figures(folder, float(vdd))
+        found = figures(folder, float(vdd), notes)
     except (SnmError, ValueError) as error:
         print(f"buds.snm: {error}", file=sys.stderr)
         return 1
+    for note in notes:
+        print(f"buds.snm: note: {note}", file=sys.stderr)
     for name, value in found.items():
         print(f"{name} = {value:.2f}")
     return 0

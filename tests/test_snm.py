@@ -58,7 +58,15 @@ def test_unequal_lobes_in_both_orders(case, smaller, larger):
     assert found["hold_snm_" + larger] == pytest.approx(583, abs=3)
 
 
-@pytest.mark.parametrize("case", ["equal", "smaller_q", "smaller_qb"])
+def test_third_stable_point_leaves_the_outer_lobes():
+    notes = []
+    found = snm.figures(CASES / "middle_stable", VDD, notes)
+    assert found["read_snm_lobe_q"] == pytest.approx(400, abs=3)
+    assert found["read_snm_lobe_qb"] == pytest.approx(400, abs=3)
+    assert len(notes) == 1 and notes[0].startswith("read: the VTCs cross 5 times")
+
+
+@pytest.mark.parametrize("case", ["equal", "smaller_q", "smaller_qb", "middle_stable"])
 def test_cases_agree_with_raster(case):
     for mode in snm.MODES:
         forced_q, forced_qb = curves(CASES / case, mode)

@@ -15,6 +15,11 @@ def inverter(trip, high=VDD, low=0.0):
     return lambda level: np.interp(level, [0, trip - EDGE / 2, trip + EDGE / 2, VDD], [high, high, low, low])
 
 
+def shallow_middle(level):
+    """A VTC whose gain is below one where it crosses the diagonal, so the cell has a third stable point there."""
+    return np.interp(level, [0, 0.40, 0.44, 0.76, 0.80, VDD], [VDD, VDD, 0.66, 0.54, 0, 0])
+
+
 def curve(forced, driven):
     """Rows of one sweep: `driven` maps the forced node's level to the other node's."""
     sweep = np.round(np.arange(0, VDD + STEP / 2, STEP), 6)
@@ -41,6 +46,7 @@ def main():
     butterfly("equal", (inverter(0.6), inverter(0.6)), (inverter(0.6, low=bump), inverter(0.6, low=bump)))
     butterfly("smaller_q", (inverter(0.5), inverter(0.6)), (inverter(0.5, low=bump), inverter(0.6, low=bump)))
     butterfly("smaller_qb", (inverter(0.6), inverter(0.5)), (inverter(0.6, low=bump), inverter(0.5, low=bump)))
+    butterfly("middle_stable", (inverter(0.6), inverter(0.6)), (shallow_middle, shallow_middle))
     butterfly("monostable", (inverter(0.6), inverter(0.6)), (inverter(0.6, high=0.4), inverter(0.6)))
     butterfly("never_cross", (inverter(0.6), inverter(0.6)), (lambda level: np.full_like(level, VDD), inverter(0.6)))
 
