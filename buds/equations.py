@@ -32,7 +32,7 @@ READ_SNM_MV = 100
 WRITE_MARGIN_MV = 200
 READ_CURRENT_UA = 10
 GUARD_MV = 40  # mismatch and layout parasitics, taken off every margin in mV
-GUARD_CURRENT = 2.0  # read current must reach twice the limit by hand
+GUARD_CURRENT = 2.0  # the read current of the hand relations must reach twice the limit
 MODELS = {"nfet": sizing.MODEL["pull_down"], "pfet": sizing.MODEL["pull_up"]}
 KIND = {"pull_down": "nfet", "access": "nfet", "pull_up": "pfet"}
 
@@ -409,7 +409,7 @@ def _sample_table(samples, corner_list):
 # CHOICE AND MAIN
 
 def choose(corner_list, sample_corners, samples, workers, tries, say=print):
-    """Fit, screen by hand, and confirm in schematic simulation. Returns (sizing, fits, nominal, samples) or raises."""
+    """Fit, screen with the hand relations, and confirm in schematic simulation. Returns (sizing, fits, nominal, samples)."""
     fits_by_corner = fit_corners(corner_list, workers=workers)
     passing = screened(fits_by_corner, corner_list)
     say(f"{len(passing)} of {len(candidates())} grid sizings pass the hand checks at every corner")

@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 
@@ -111,7 +112,7 @@ def test_garbled_header_fails(tmp_path):
 # POST SCRIPT
 
 def post(folder, vdd="1.2"):
-    environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": vdd, "PATH": "/usr/bin:/bin"}
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd)
     return subprocess.run([sys.executable, "-m", "buds.snm"], cwd=sizing.ROOT, env=environment, capture_output=True, text=True)
 
 
@@ -131,8 +132,8 @@ def test_post_exits_nonzero(case):
 
 
 def test_post_without_run_folder_exits_nonzero():
-    done = subprocess.run([sys.executable, "-m", "buds.snm"], cwd=sizing.ROOT, env={"PATH": "/usr/bin:/bin"},
-                          capture_output=True, text=True)
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "buds.snm"], cwd=sizing.ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode == 2
 
 

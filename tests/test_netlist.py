@@ -1,0 +1,35 @@
+import re
+
+import pytest
+
+from buds import netlist, sizing
+
+XSCHEM_NETLIST = sizing.ROOT / "build" / "netlist" / "bitcell.spice"
+
+
+def devices(text):
+    """{instance: (nodes, model, {parameter: value})}, with xschem's expressions worked out for nf = 1."""
+    found = {}
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        if not line.startswith("X"):
+            continue
+        words = re.findall(r"\w+='[^']*'|\S+", line)
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        width = float(values["W"])
+        scope = {"W": width, "nf": 1, "int": int}
+        numbers = {name.lower(): float(eval(value.strip("'"), {}, scope)) for name, value in values.items()
+                   if name.lower() in ("w", "l", "ad", "as", "pd", "ps", "nrd", "nrs")}
+        found[words[0]] = (tuple(words[1:5]), words[5], numbers)
+    return found
+
+
+def test_generated_cell_matches_xschem_netlist():
+    assert XSCHEM_NETLIST.is_file(), "run make netlists first"
+    header = ".subckt bitcell BL BLB WL VDD VSS"
+    assert header in XSCHEM_NETLIST.read_text() and header in netlist.bitcell(sizing.load())
+    drawn = devices(XSCHEM_NETLIST.read_text())
+    generated = devices(netlist.bitcell(sizing.load()))
+    assert drawn.keys() == generated.keys()
+    for name, (nodes, model, numbers) in drawn.items():
+        assert generated[name][:2] == (nodes, model)
+        assert generated[name][2] == pytest.approx(numbers, rel=1e-5)
