@@ -106,7 +106,8 @@ First review
      - A pull-down narrower than 0.42 um has no model, so ngspice stops. That is a crash and not a catch.
      - minor
      - The undersized pull-down fault keeps W and lengthens L. It lands once read_snm passes at every corner.
-     - ``weak_pulldown`` fault entry. Not added yet.
+     - ``weak_pulldown`` fault entry in ``signoff/sram6t.toml``. Its patch lengthens the pull-down to 0.80 um
+       at 0.60 um width, and ``signoff run`` catches it by spec:read_snm (81.16 mV at sf_hot, commit f6f7d99).
    * - m6
      - The rcrt command could read a stale netlist from ``build/extracted``.
      - minor
@@ -158,7 +159,9 @@ Second review
      - The butterfly bench reports the worse of its two lobes. The ncurve and iread benches must sweep both
        sides in every run and print the lower figure, and each sound rcrt sample must run with the code and
        with its inverse and print the lower hold.
-     - Butterfly: ``tests/test_snm.py`` (unequal lobes in both orders) and the hold_snm_mc and read_snm_mc rows.
+     - The case holds. Over the 40 samples at tt the two read lobes of one cell differ by up to 59 mV and the hold
+       lobes by up to 42 mV (``signoff sim signoff/sram6t.toml butterfly --schematic``, commit f6f7d99).
+       Butterfly: ``tests/test_snm.py`` (unequal lobes in both orders) and the hold_snm_mc and read_snm_mc rows.
        The other three are held on ``signoff/pending`` under the ncurve, iread and rcrt benches and are not
        written yet.
    * - S2
@@ -169,4 +172,5 @@ Second review
      - Each tap must be calibrated and signed off at the width that the one-shot delivers at that corner
        (simulated per corner), or the pulse must be an external one with a stated tolerance tested at both
        ends.
-     - Held on ``signoff/pending`` under the rcrt bench and calibration. Not written yet.
+     - The case holds for the plan, which has no one-shot yet, so nothing can be simulated for it now. Held on
+       ``signoff/pending`` under the rcrt bench and calibration. Not written yet.
