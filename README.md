@@ -38,4 +38,4 @@ which CI prints.
 | Python 3.11 with numpy, scipy, pytest | the package and its tests |
 
 The SKY130 kit must be installed under `$PDK_ROOT` (sky130A). `.ci/run` installs the Python packages and checks
-the rest. Every package named in the plan is served, so nothing has been replaced.
+the rest. Every package that Buds imports is served by PyPI, so none has been replaced.
