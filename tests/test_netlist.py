@@ -33,3 +33,18 @@ def test_generated_cell_matches_xschem_netlist():
     for name, (nodes, model, numbers) in drawn.items():
         assert generated[name][:2] == (nodes, model)
         assert generated[name][2] == pytest.approx(numbers, rel=1e-5)
+
+
+def test_xschem_netlist_agrees_with_sizing():
+    chosen = sizing.load()
+    for name, (nodes, model, numbers) in devices(XSCHEM_NETLIST.read_text()).items():
+        role = sizing.DEVICES[name[1:]]
+        assert model == sizing.MODEL[role]
+        assert (numbers["w"], numbers["l"]) == (chosen.device(role).w_um, chosen.device(role).l_um)
+
+
+def test_xschem_netlist_nets():
+    nodes = {name: list(found[0]) for name, found in devices(XSCHEM_NETLIST.read_text()).items()}
+    assert nodes == {"XPU1": ["q", "qb", "VDD", "VDD"], "XPD1": ["q", "qb", "VSS", "VSS"],
+                     "XPU2": ["qb", "q", "VDD", "VDD"], "XPD2": ["qb", "q", "VSS", "VSS"],
+                     "XAX1": ["BL", "WL", "q", "VSS"], "XAX2": ["BLB", "WL", "qb", "VSS"]}

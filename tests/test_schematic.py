@@ -1,48 +1,9 @@
-import re
 import subprocess
 import sys
 
 import pytest
 
 from buds import schematic, sizing
-
-NETLIST = sizing.ROOT / "build" / "netlist" / "bitcell.spice"
-
-
-def netlist_devices(text):
-    """{instance: (model, W, L)} of the kit devices in an xschem netlist."""
-    text = re.sub(r"\n\+", " ", text)
-    devices = {}
-    for line in text.splitlines():
-        if not line.startswith("X"):
-            continue
-        words = line.split()
-        values = dict(word.split("=", 1) for word in words if "=" in word)
-        devices[words[0][1:]] = (words[5], float(values["W"]), float(values["L"]))
-    return devices
-
-
-def test_netlist_agrees_with_sizing():
-    assert NETLIST.is_file(), "run make netlists first"
-    devices = netlist_devices(NETLIST.read_text())
-    chosen = sizing.load()
-    assert set(devices) == set(sizing.DEVICES)
-    for name, role in sizing.DEVICES.items():
-        model, w_um, l_um = devices[name]
-        assert model == sizing.MODEL[role]
-        assert (w_um, l_um) == (chosen.device(role).w_um, chosen.device(role).l_um)
-
-
-def test_netlist_nets():
-    text = re.sub(r"\n\+", " ", NETLIST.read_text())
-    assert ".subckt bitcell BL BLB WL VDD VSS" in text
-    pins = {line.split()[0]: line.split()[1:5] for line in text.splitlines() if line.startswith("X")}
-    assert pins["XPD1"] == ["q", "qb", "VSS", "VSS"]
-    assert pins["XPU1"] == ["q", "qb", "VDD", "VDD"]
-    assert pins["XAX1"] == ["BL", "WL", "q", "VSS"]
-    assert pins["XPD2"] == ["qb", "q", "VSS", "VSS"]
-    assert pins["XPU2"] == ["qb", "q", "VDD", "VDD"]
-    assert pins["XAX2"] == ["BLB", "WL", "qb", "VSS"]
 
 
 def test_generator_writes_sizes():
