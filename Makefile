@@ -2,17 +2,35 @@ PYTHON ?= python3
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG = signoff/sram6t.toml
 CELLS = bitcell
+SEARCH_EVALUATIONS ?= 300
+SEARCH_SEED ?= 1
+WORKERS ?= $(shell nproc)
 
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all size netlists layout picture extract signoff test clean
+.PHONY: all packages size netlists layout picture extract signoff test clean
 
-all: netlists layout extract signoff
+all: packages build/search/evaluations.csv netlists layout extract signoff
+
+# PACKAGES
+# The packages that Buds imports are listed once, in pyproject.toml. Only they are installed, not Buds itself,
+# which runs from this folder.
+packages: build/packages.stamp
+
+build/packages.stamp: pyproject.toml
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $$($(PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(project["dependencies"] + project["optional-dependencies"]["test"]))')
+	touch $@
 
 # SIZING
-size:
-	$(PYTHON) -m buds.equations --write design/sizing.toml
+# The search rewrites design/sizing.toml. It runs once in a fresh build folder, and again on `make size`.
+size: packages
+	$(PYTHON) -m buds.search --evaluations $(SEARCH_EVALUATIONS) --seed $(SEARCH_SEED) --workers $(WORKERS) --write design/sizing.toml
+	$(PYTHON) -m buds.search --plot build/search/evaluations.csv doc/search.png
+
+build/search/evaluations.csv:
+	$(MAKE) size
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -47,7 +65,7 @@ extract: netlists layout
 signoff: netlists layout
 	signoff run $(CONFIG)
 
-test:
+test: packages
 	$(PYTHON) -m pytest -q tests
 
 clean:

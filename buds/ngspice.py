@@ -2,6 +2,7 @@
 
 import math
 import os
+import queue
 import re
 import shutil
 import signal
@@ -128,3 +129,38 @@ def run_many(decks, root, workers=1, expected=(), timeout_s=TIMEOUT_S):
     if failures:
         raise NgspiceError(f"{len(failures)} of {len(decks)} runs failed:\n" + "\n".join(failures))
     return outcomes
+
+
+def run_pool(jobs, root, workers=1, on_done=None, timeout_s=TIMEOUT_S):
+    """Run {name: (deck, expected, read)} with one run folder a worker, reusing the folders.
+
+    read(result) turns a run into figures while its folder still holds the run's files. Returns {name: figures},
+    with an NgspiceError in place of the figures of a run that failed or whose files could not be read. The log of
+    a failed run is kept as root/failed/NAME.log.
+    """
+    if workers < 1:
+        raise ValueError(f"workers = {workers}: at least one is needed")
+    root = Path(root)
+    slots = queue.Queue()
+    for slot in range(workers):
+        slots.put(root / f"worker{slot}")
+
+    def one(name):
+        deck, expected, read = jobs[name]
+        folder = slots.get()
+        try:
+            result = run(name, deck, folder, expected, timeout_s)
+            return read(result) if read else result.values
+        except (NgspiceError, ValueError, OSError) as error:
+            kept = root / "failed" / f"{name.replace('/', '_')}.log"
+            kept.parent.mkdir(parents=True, exist_ok=True)
+            if (folder / "run.log").is_file():
+                shutil.copyfile(folder / "run.log", kept)
+            return error if isinstance(error, NgspiceError) else NgspiceError(f"{name}: {error}")
+        finally:
+            slots.put(folder)
+            if on_done:
+                on_done(name)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return dict(zip(jobs, pool.map(one, jobs)))
