@@ -35,16 +35,16 @@ def value_name(index):
     return f"split_{index:03d}"
 
 
-def deck(chosen, corner, weak, seed=None):
-    """One transient of a row of cells under test, all holding Q = 1, each with its BL held at one grid level.
+def deck(chosen, corner, weak, seed=None, grid=None):
+    """One transient of a row of cells under test, all holding Q = 1, each with its BL held at one level.
 
-    A weak cell carries the corner's r_open in the drain of its Q-side pull-up. Each copy prints V(QB) - V(Q)
-    after the stress.
+    The levels are the corner's grid unless given. A weak cell carries the corner's r_open in the drain of its
+    Q-side pull-up. Each copy prints V(QB) - V(Q) after the stress.
     """
     if weak and "r_open" not in corner.params:
         raise ContrastError(f"corner {corner.name} has no r_open parameter")
     cell = "bitcell_weak" if weak else "bitcell"
-    grid = levels(corner.vdd)
+    grid = levels(corner.vdd) if grid is None else grid
     end_ns = T_START_NS + 2 * EDGE_NS + T_STRESS_NS + T_READ_NS
     lines = [f"* detection contrast: {'weak' if weak else 'sound'} cell under test with BL held at {len(grid)} levels",
              netlist.bitcell(chosen, cell, corner.params["r_open"] if weak else None),
@@ -66,19 +66,25 @@ def deck(chosen, corner, weak, seed=None):
     return "\n".join(lines)
 
 
+def splits(values, count):
+    """V(QB) - V(Q) of each copy, in grid order."""
+    try:
+        found = [values[value_name(index)] for index in range(count)]
+    except KeyError as error:
+        raise ContrastError(f"no value {error.args[0]} in the contrast run") from None
+    if not all(isinstance(split, (int, float)) and math.isfinite(split) for split in found):
+        raise ContrastError("a contrast value is not a number")
+    return found
+
+
 def flip_level(values, vdd):
     """Level of one run from its {name: V(QB) - V(Q)} values. A run where no copy flips, or the top copy does, fails."""
     grid = levels(vdd)
-    try:
-        splits = [values[value_name(index)] for index in range(len(grid))]
-    except KeyError as error:
-        raise ContrastError(f"no value {error.args[0]} in the contrast run") from None
-    if not all(isinstance(split, (int, float)) and math.isfinite(split) for split in splits):
-        raise ContrastError("a contrast value is not a number")
-    flipped = [level for level, split in zip(grid, splits) if split >= BAR_V]
+    measured = splits(values, len(grid))
+    flipped = [level for level, split in zip(grid, measured) if split >= BAR_V]
     if not flipped:
         raise ContrastError(f"no copy flipped down to a bitline at {grid[0]:g} V")
     if flipped[-1] == grid[-1]:
         raise ContrastError(f"the copy at the top of the grid ({grid[-1]:g} V) flipped, so the level lies beyond it")
-    undecided = tuple(level for level, split in zip(grid, splits) if -BAR_V < split < BAR_V)
+    undecided = tuple(level for level, split in zip(grid, measured) if -BAR_V < split < BAR_V)
     return Level(flipped[-1], undecided)

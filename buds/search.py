@@ -320,7 +320,7 @@ def sample(batch, bounds, evaluations, seed, start=None):
 # REPORT
 
 CSV_FIELDS = ["index", "pd_w", "pd_l", "ax_w", "ax_l", "pu_w", "pu_l", "score", "least_slack", "least_row", "least_corner",
-              "least_contrast_mv", "contrast_corner", *ROWS, "error"]
+              "least_contrast_mv", "contrast_corner", *ROWS, "levels", "error"]
 
 
 def csv_row(evaluation):
@@ -336,6 +336,9 @@ def csv_row(evaluation):
             (_, where), value = min(((key, value) for key, value in evaluation.slacks.items() if key[0] == name),
                                     key=lambda item: item[1])
             row[name] = f"{evaluation.figures[(name, where)]:.4g}@{where}"
+        corner_names = dict.fromkeys(corner for _, corner in evaluation.levels)
+        row["levels"] = " ".join(f"{corner}:{evaluation.levels[('weak', corner)]:.2f}/{evaluation.levels[('sound', corner)]:.2f}"
+                                 for corner in corner_names)
     return row
 
 
@@ -478,7 +481,7 @@ def main(argv=sys.argv[1:]):
     if options.write:
         command = f"python3 -m buds.search --evaluations {options.evaluations} --seed {options.seed} --method {options.method}"
         Path(options.write).write_text(best.chosen.as_toml(
-            f"Written by `make size` ({command}), evaluation {best.index} of {len(evaluator.history)}."))
+            f"Written by buds.search ({command}), evaluation {best.index} of {len(evaluator.history)}."))
         print(f"wrote {options.write}")
     return 0
 

@@ -33,8 +33,11 @@ First review
      - serious
      - write_margin is the highest BL level that flips the cell in a DC sweep of BL down from VDD. The N-curve
        figures are printed under their own names.
-     - ncurve bench and a test against a slow transient BL ramp at tt. Both come with the ncurve bench and are
-       not written yet.
+     - ``benches/ncurve.sp`` prints ``write_margin`` from the DC sweeps of both sides and the N-curve's
+       ``wtv``, ``wti``, ``svnm`` and ``sinm`` beside it. ``tests/test_benches.py``:
+       ``test_write_margin_against_slow_ramp`` (each side against a 1 us transient BL ramp at tt, within
+       10 mV), ``test_sides_are_not_swapped`` (a 10 us ramp of each side at a mismatch seed where the sides
+       differ by 6 mV, within 2 mV) and ``test_write_trip_voltage_is_no_bitline_level`` (at fs_cold).
    * - R3
      - Calibration drew its own mismatch samples. ``set rndseed`` did not repeat, while ``.option seed`` did.
        Over 40 seeds the bitline level at ss_cold spread by 0.10 V.
@@ -78,8 +81,11 @@ First review
      - serious
      - The objective is the five cell rows at five corners, one ngspice process per corner, with a mismatch
        guard band. The search stops at a fixed evaluation count.
-     - The search's log of evaluations and a comparison of its best figures with sign-off's. Comes with the
-       search and is not written yet.
+     - ``buds/search.py`` stops at a fixed count of evaluations (``SEARCH_EVALUATIONS``, 300) and logs every
+       one to ``build/search/evaluations.csv``. About 25 decks a candidate (three cell benches and two
+       contrast decks at five corners) with the models read by ``.include``, so 300 evaluations take about 35
+       minutes on 8 cores. ``doc/search.md`` compares the winner's figures with sign-off's.
+       ``tests/test_search.py`` covers the count, the seed and failed candidates.
    * - m1
      - Running both cells under test in each rcrt call made 420 transients.
      - minor
@@ -101,7 +107,8 @@ First review
      - minor
      - DC benches set the state with ``.nodeset`` and check it was reached.
      - The butterfly bench forces q or qb with a source and needs no state. The ncurve, iread and leakage
-       benches come later and are not written yet.
+       benches set each side's state with ``.nodeset`` and exit with an error when it was not reached:
+       ``test_wrong_start_state_is_an_error`` in ``tests/test_benches.py``, both sides of each bench.
    * - m5
      - A pull-down narrower than 0.42 um has no model, so ngspice stops. That is a crash and not a catch.
      - minor
@@ -162,8 +169,10 @@ Second review
      - The case holds. Over the 40 samples at tt the two read lobes of one cell differ by up to 59 mV and the hold
        lobes by up to 42 mV (``signoff sim signoff/sram6t.toml butterfly --schematic``, commit f6f7d99).
        Butterfly: ``tests/test_snm.py`` (unequal lobes in both orders) and the hold_snm_mc and read_snm_mc rows.
-       The other three are held on ``signoff/pending`` under the ncurve, iread and rcrt benches and are not
-       written yet.
+       The ncurve and iread benches measure both sides of one sample in one run (``alterparam`` and
+       ``reset`` keep the sample) and print the worse: ``test_figure_is_the_worse_side_in_both_orders`` in
+       ``tests/test_benches.py`` and the write_margin_mc and read_current_mc rows. good_held is held on
+       ``signoff/pending`` under the rcrt bench and is not written yet.
    * - S2
      - The pulse widths are ideal sources, equal at every corner, while the one-shot that makes them will
        vary with the corner. A 400 ps tap at ff_hot that delivers 280 ps leaves the bitline about 0.2 V high,
@@ -174,3 +183,70 @@ Second review
        ends.
      - The case holds for the plan, which has no one-shot yet, so nothing can be simulated for it now. Held on
        ``signoff/pending`` under the rcrt bench and calibration. Not written yet.
+
+Review of the RCRT periphery change
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The cell under test is always written to Q = 1, so with the inverse code the low bitline faces QB = 0
+       and nothing is stressed. At tt with inverse codes 3, 2 and 1 a sound cell and a cell with the open in
+       its QB-side pull-up both held 1.2 V, so QB-side mismatch was never judged.
+     - serious
+     - The inverse pass writes the cell 1 then 0 and takes its figure and the pre-stress check in the
+       inverted sense.
+     - A bench case with the open in the QB-side pull-up that the inverse pass must flip, and good_held
+       printing the lower of the two passes. Both come with the rcrt bench and are not written yet.
+   * - P2
+     - With the first sizing at ss_cold the weak cell reached the 500 mV bar at about 300 ps of pulse (BL
+       0.358 V), where one sound sample of seeds 1 to 40 flipped at BL 0.345 V. No tap or code could pass
+       weak_detected and good_held together.
+     - serious
+     - The search holds a detection contrast of at least 60 mV at every corner: the highest held BL level at
+       which a weak cell flips, less that of a sound cell and its mismatch guard band.
+     - ``buds/contrast.py`` and the search's contrast per corner in ``doc/search.md``. The case holds with
+       a held bitline: the first sizing gives 0.39 V weak against 0.34 V sound at ss_cold, 50 mV before the
+       guard band. ``tests/test_contrast.py`` compares the flip levels with the DC write trip and with
+       single-copy transients at tt. weak_detected and good_held come with the rcrt bench and are not run
+       yet.
+   * - P3
+     - One full rcrt sequence took 12.7 s of CPU, so 200 sound samples would take 45 to 56 minutes of CI on
+       2 cores.
+     - serious
+     - Sound samples run in a short form (states by ``.ic``, both passes in one process). CI time is
+       measured when the bench lands, before the 200 samples are switched on.
+     - The CI time in the README and the rcrt bench's run-time benchmark. Not written yet.
+   * - P4
+     - Reading back the ratio cells before the stress needs the bitlines precharged or driven, which replaces
+       the ratio levels, so weak_detected fails at every corner and good_held passes without meaning.
+     - serious
+     - ratio_upsets is probed on the ratio cells' internal nodes after the pulse and after the stress.
+     - The ratio_upsets row and the bench's bitline figures before the cell's wordline rises. Not written
+       yet.
+   * - p1
+     - Calibration was given as fewer runs than it needs.
+     - minor
+     - About 1,160 runs with both passes in one process, about 4 CPU-hours, outside CI.
+     - The calibration's run log. Not written yet.
+   * - p2
+     - A setting's verdict changes with the seed set (at ss_cold one flip in seeds 1 to 20, none in 21 to 40).
+     - minor
+     - Calibration draws exactly sign-off's samples (as R3).
+     - Final calibration pass through ``signoff sim``. Not written yet.
+   * - p3
+     - Calibration needs nominal runs of both the weak and the sound cell.
+     - minor
+     - The cell under test is chosen by an explicit parameter.
+     - rcrt bench. Not written yet. The contrast deck already takes the kind of cell as an argument.
+
+Cases that held: ``m = 56`` on the kit's nfet_01v8_lvt multiplies its capacitance while ``mult = 56`` does
+not (to be caught by the bitline load test of R1), the leakage of the load devices is harmless, the ideal-pulse
+widths agree with a low-Vt one-shot's tracking, and one-shot start-up and tap changes cannot glitch.

@@ -1,6 +1,6 @@
 import pytest
 
-from buds import corners
+from buds import corners, netlist, ngspice, sizing
 
 
 def test_corners_come_from_the_limits_file():
@@ -13,14 +13,27 @@ def test_corners_come_from_the_limits_file():
 
 def test_model_lines():
     lines = corners.model_lines(corners.get("sf_hot"))
-    assert lines[0].endswith("/sky130A/libs.tech/combined/sky130.lib.spice sf")
-    assert lines[1:] == [".temp 125", ".param vdd=1.08"]
+    assert lines[0].startswith(".param MC_MM_SWITCH=0 ")
+    assert lines[1].endswith("/sky130A/libs.tech/combined/continuous/parameters_fet_sf.spice")
+    assert lines[-2:] == [".temp 125", ".param vdd=1.08"]
+    assert not any("seed" in line for line in lines)
 
 
 def test_mismatch_lines():
     lines = corners.model_lines(corners.get("tt"), seed=7)
-    assert lines[0].endswith("sky130.lib.spice tt_mm")
+    assert lines[0].startswith(".param MC_MM_SWITCH=1 ")
     assert ".option seed=7" in lines
+
+
+def test_included_models_match_the_library_section(tmp_path):
+    corner = corners.get("fs_cold")
+    cell = [netlist.bitcell(sizing.load()), *ngspice.bench_body(sizing.ROOT / "benches" / "iread.sp")]
+    decks = {f"{name}_{seed}": "\n".join(["* iread", *cell, *lines(corner, seed), ".end"])
+             for seed in (None, 3) for name, lines in (("include", corners.model_lines), ("library", corners.library_lines))}
+    results = ngspice.run_many(decks, tmp_path, workers=2, expected=("read_current_bl", "read_current_blb"))
+    for seed in (None, 3):
+        assert results[f"include_{seed}"].values == results[f"library_{seed}"].values
+    assert results["include_3"].values != results["include_None"].values
 
 
 @pytest.mark.parametrize("seed", [0, -1, 1.5, True])
@@ -59,3 +72,24 @@ def test_garbled_limits_raise(tmp_path, text, message):
 def test_missing_limits_raise(tmp_path):
     with pytest.raises(corners.CornerError, match="no limits file"):
         corners.load(tmp_path / "limits.toml")
+
+
+# SPECIFICATION ROWS
+
+def test_limit_of_a_row():
+    assert corners.limit("write_margin") == corners.Limit("write_margin", "ncurve.write_margin", 200.0, None)
+    assert corners.limit("cell_area").maximum == 10.0
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[spec]]\nname = 'hold_snm'\nfigure = 'butterfly.hold_snm'\n", "exactly one of min and max"),
+    ("[[spec]]\nname = 'hold_snm'\nfigure = 'butterfly.hold_snm'\nmin = 300\nmax = 900\n", "exactly one of min and max"),
+    ("[[spec]]\nname = 'hold_snm'\nmin = 300\n", "figure"),
+    ("[[spec]]\nname = 'hold_snm'\nfigure = 'butterfly.hold_snm'\nmin = 'high'\n", "high"),
+    ("[[spec]]\nname = 'read_snm'\nfigure = 'butterfly.read_snm'\nmin = 100\n", "0 \\[\\[spec\\]\\] rows named hold_snm"),
+])
+def test_garbled_rows_raise(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(corners.CornerError, match=message):
+        corners.limit("hold_snm", path)

@@ -97,3 +97,33 @@ def test_pool_results(tmp_path):
     results = ngspice.run_many(decks, tmp_path, workers=3, expected=("current",))
     assert [results[name].values["current"] for name in decks] == pytest.approx([1e-3, 2e-3, 3e-3])
     assert len({results[name].folder for name in decks}) == 3
+
+
+# SHARED FOLDERS
+
+def test_worker_pool_reuses_one_folder_a_worker(tmp_path):
+    jobs = {f"run{number}": (VALUE_DECK.replace("1.5", str(number)), ("current",), None) for number in range(1, 6)}
+    found = ngspice.run_pool(jobs, tmp_path, workers=2)
+    assert [found[name]["current"] for name in jobs] == pytest.approx([1e-3, 2e-3, 3e-3, 4e-3, 5e-3])
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["worker0", "worker1"]
+
+
+def test_worker_pool_keeps_failures_apart(tmp_path):
+    def unreadable(result):
+        raise ValueError("no curve file")
+
+    jobs = {"good": (VALUE_DECK, ("current",), lambda result: result.values["current"] * 2),
+            "bad": (VALUE_DECK.replace("op", "op\nfoo"), ("current",), None),
+            "unread": (VALUE_DECK, ("current",), unreadable)}
+    done = []
+    found = ngspice.run_pool(jobs, tmp_path, workers=2, on_done=done.append)
+    assert found["good"] == pytest.approx(3e-3)
+    assert isinstance(found["bad"], ngspice.NgspiceError) and "bad:" in str(found["bad"])
+    assert isinstance(found["unread"], ngspice.NgspiceError) and "no curve file" in str(found["unread"])
+    assert (tmp_path / "failed" / "bad.log").is_file()
+    assert sorted(done) == ["bad", "good", "unread"]
+
+
+def test_worker_pool_needs_a_worker(tmp_path):
+    with pytest.raises(ValueError, match="at least one"):
+        ngspice.run_pool({}, tmp_path, workers=0)

@@ -6,7 +6,7 @@ L >= 0.35 um). The test is the read current ratio technique of "Weak Cell Detect
 Programmable Detection Technique" (Section V), in which eight cells of a column hold k zeros and set the level of
 the floating bitlines that are then applied to the cell under test.
 
-The sizes are kept in `design/sizing.toml`. The schematics are drawn in xschem, the layouts are drawn by our own
+The sizes are kept in `design/sizing.toml`, which the sizing search writes (`doc/search.md`). The schematics are drawn in xschem, the layouts are drawn by our own
 klayout.db scripts under the logic rules, and the benches are ngspice decks. Every block is judged by `signoff`
 after extraction at the five corners of the specification (`signoff/sram6t.limits.toml`).
 
@@ -14,11 +14,14 @@ after extraction at the five corners of the specification (`signoff/sram6t.limit
 
 | command | what it does |
 | --- | --- |
-| `make` | the main job: builds the netlists and layouts, extracts them and runs the sign-off |
-| `make test` | the tests |
+| `make` | the main job: installs the Python packages, runs the sizing search (once in a fresh `build/`), builds the netlists and layouts, extracts them and runs the sign-off |
+| `make test` | installs the Python packages and runs the tests |
 
-Other targets: `make size` writes a first sizing from the hand equations, `make netlists`, `make layout`,
-`make extract` and `make signoff`. Built files go to `build/`.
+Other targets: `make size` runs the sizing search again and rewrites `design/sizing.toml`, `make netlists`,
+`make layout`, `make extract` and `make signoff`. The search takes `SEARCH_EVALUATIONS` (300), `SEARCH_SEED` (1)
+and `WORKERS` (all cores) from the command line. It runs about 25 ngspice decks an evaluation, so 300 evaluations
+take about 35 minutes on 8 cores. `python3 -m buds.equations` gives the first sizing from the hand equations.
+Built files go to `build/`.
 
 ## Sign-off
 
@@ -35,7 +38,8 @@ which CI prints.
 | xschem | schematics and their netlists, with the kit's xschemrc |
 | KLayout (Python module `klayout`) | layout scripts and pictures |
 | Magic, netgen | DRC, LVS and extraction, through `signoff` |
-| Python 3.11 with numpy, scipy, pytest | the package and its tests |
+| Python 3.11 with numpy, scipy, tqdm, matplotlib, klayout and pytest | the package and its tests, declared in `pyproject.toml` |
 
-The SKY130 kit must be installed under `$PDK_ROOT` (sky130A). `.ci/run` installs the Python packages and checks
-the rest. Every package that Buds imports is served by PyPI, so none has been replaced.
+The SKY130 kit must be installed under `$PDK_ROOT` (sky130A). `make` and `make test` install the Python packages
+that Buds imports from `pyproject.toml` (not Buds itself, which runs from this folder), and `.ci/run` checks the
+rest. Every package that Buds imports is served by PyPI, so none has been replaced.
