@@ -17,12 +17,8 @@ SIDES = {  # bench: figure, first side, second side, the worse of two
     "leakage": ("cell_leakage", "cell_leakage_q", "cell_leakage_qb", max),
 }
 
-# Mismatch samples at tt: in the first the first side is the worse, in the second the second side.
-SEEDS = {
-    "ncurve": (3, 1),
-    "iread": (1, 6),
-    "leakage": (1, 5),
-}
+# Mismatch samples at tt, among which each side of each bench must be the worse at least once
+SEEDS = range(1, 9)
 
 
 def ramp_deck(chosen, corner, side, seed=None, ramp_s=RAMP_S):
@@ -48,6 +44,15 @@ def wrong_start(deck, side):
 
 
 @pytest.fixture(scope="module")
+def sampled(tmp_path_factory):
+    """{(bench, seed): values} of the three DC benches at tt."""
+    chosen, corner = sizing.load(), corners.get("tt")
+    decks = {f"{bench}_{seed}": search.bench_deck(bench, chosen, corner, seed) for bench in SIDES for seed in SEEDS}
+    results = ngspice.run_many(decks, tmp_path_factory.mktemp("sampled"), workers=2)
+    return {(bench, seed): results[f"{bench}_{seed}"].values for bench in SIDES for seed in SEEDS}
+
+
+@pytest.fixture(scope="module")
 def ncurve(tmp_path_factory):
     """{corner name: values} of the ncurve bench, nominal."""
     chosen = sizing.load()
@@ -64,9 +69,10 @@ def test_write_margin_against_slow_ramp(tmp_path, ncurve, side):
     assert ncurve["tt"][f"write_margin_{side}"] == pytest.approx(result.values["ramp_trip"], abs=10)
 
 
-def test_sides_are_not_swapped(tmp_path):
-    # At this seed the two sides differ by about 6 mV, so a slower ramp of each side tells them apart.
-    chosen, corner, seed = sizing.load(), corners.get("tt"), SEEDS["ncurve"][0]
+def test_sides_are_not_swapped(tmp_path, sampled):
+    # The sample whose sides differ most is ramped side by side, slowly enough to tell them apart.
+    seed = max(SEEDS, key=lambda seed: abs(sampled[("ncurve", seed)]["write_margin_bl"] - sampled[("ncurve", seed)]["write_margin_blb"]))
+    chosen, corner = sizing.load(), corners.get("tt")
     decks = {side: ramp_deck(chosen, corner, side, seed, SLOW_RAMP_S) for side in ("bl", "blb")}
     decks["bench"] = search.bench_deck("ncurve", chosen, corner, seed)
     results = ngspice.run_many(decks, tmp_path, workers=3)
@@ -91,17 +97,15 @@ def test_read_current_against_hand(tmp_path):
 # WORSE SIDE
 
 @pytest.mark.parametrize("bench", SIDES)
-def test_figure_is_the_worse_side_in_both_orders(tmp_path, bench):
+def test_figure_is_the_worse_side_in_both_orders(sampled, bench):
     figure, first, second, worse = SIDES[bench]
-    chosen, corner = sizing.load(), corners.get("tt")
-    decks = {f"seed{seed}": search.bench_deck(bench, chosen, corner, seed) for seed in SEEDS[bench]}
-    results = ngspice.run_many(decks, tmp_path, workers=2, expected=(figure, first, second))
-
-    for seed, worse_side in zip(SEEDS[bench], (first, second)):
-        values = results[f"seed{seed}"].values
-        assert values[first] != values[second]
-        assert worse(values[first], values[second]) == values[worse_side]
-        assert values[figure] == values[worse_side]
+    worse_sides = set()
+    for seed in SEEDS:
+        values = sampled[(bench, seed)]
+        assert values[figure] == worse(values[first], values[second])
+        if values[first] != values[second]:
+            worse_sides.add(first if values[figure] == values[first] else second)
+    assert worse_sides == {first, second}
 
 
 # STATE NOT REACHED

@@ -19,7 +19,7 @@ def with_size(role, w_um=None, l_um=None):
 def test_committed_sizing_loads():
     chosen = sizing.load()
     assert chosen.pull_down.w_um <= 1.2
-    assert sizing.SIZING.read_text().startswith("# Written by buds.equations")
+    assert sizing.SIZING.read_text().startswith("# Written by buds.search")
 
 
 @pytest.mark.parametrize("role", list(sizing.MIN_L_UM))
