@@ -9,7 +9,7 @@ WORKERS ?= $(shell nproc)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all packages size netlists layout picture extract signoff test clean
+.PHONY: all packages start size netlists layout picture extract signoff test clean
 
 all: packages build/search/evaluations.csv netlists layout extract signoff
 
@@ -24,7 +24,11 @@ build/packages.stamp: pyproject.toml
 	touch $@
 
 # SIZING
-# The search rewrites design/sizing.toml. It runs once in a fresh build folder, and again on `make size`.
+# The search starts from the hand equations' sizing in design/start.toml and rewrites design/sizing.toml. It runs
+# once in a fresh build folder, and again on `make size`.
+start:
+	$(PYTHON) -m buds.equations --write design/start.toml
+
 size: packages
 	$(PYTHON) -m buds.search --evaluations $(SEARCH_EVALUATIONS) --seed $(SEARCH_SEED) --workers $(WORKERS) --write design/sizing.toml
 	$(PYTHON) -m buds.search --plot build/search/evaluations.csv doc/search.png

@@ -23,6 +23,7 @@ class ContrastError(ValueError):
 class Level:
     flip_v: float  # highest grid level at which the cell flipped
     undecided: tuple  # grid levels at which it ended between the bars
+    beyond: bool = False  # the top of the grid flipped, so flip_v is a lower bound
 
 
 def levels(vdd):
@@ -77,14 +78,19 @@ def splits(values, count):
     return found
 
 
-def flip_level(values, vdd):
-    """Level of one run from its {name: V(QB) - V(Q)} values. A run where no copy flips, or the top copy does, fails."""
+def flip_level(values, vdd, weak=False):
+    """Level of one run from its {name: V(QB) - V(Q)} values. A run where no copy flips fails.
+
+    Where the top copy flips, the level lies beyond the grid. For a weak cell the top is then taken, which can only
+    understate the contrast, and for a sound cell the run fails.
+    """
     grid = levels(vdd)
     measured = splits(values, len(grid))
     flipped = [level for level, split in zip(grid, measured) if split >= BAR_V]
     if not flipped:
         raise ContrastError(f"no copy flipped down to a bitline at {grid[0]:g} V")
-    if flipped[-1] == grid[-1]:
-        raise ContrastError(f"the copy at the top of the grid ({grid[-1]:g} V) flipped, so the level lies beyond it")
+    beyond = flipped[-1] == grid[-1]
+    if beyond and not weak:
+        raise ContrastError(f"the sound copy at the top of the grid ({grid[-1]:g} V) flipped, so its level lies beyond it")
     undecided = tuple(level for level, split in zip(grid, measured) if -BAR_V < split < BAR_V)
-    return Level(flipped[-1], undecided)
+    return Level(flipped[-1], undecided, beyond)

@@ -86,6 +86,7 @@ class Evaluation:
     figures: dict = field(default_factory=dict)  # (row, corner): value in the row's unit
     levels: dict = field(default_factory=dict)  # (weak or sound, corner): flip level in V
     contrast_mv: dict = field(default_factory=dict)  # corner: weak level - guarded sound level
+    beyond: set = field(default_factory=set)  # corners whose weak level is the top of the grid, a lower bound
     slacks: dict = field(default_factory=dict)  # (row, corner): normalised slack
     error: str = ""
     score: float = FAILED
@@ -131,8 +132,8 @@ def bench_reader(bench, corner):
     return lambda result: result.values
 
 
-def contrast_reader(corner):
-    return lambda result: contrast.flip_level(result.values, corner.vdd)
+def contrast_reader(corner, weak):
+    return lambda result: contrast.flip_level(result.values, corner.vdd, weak)
 
 
 def figure_of(limit, values):
@@ -153,31 +154,50 @@ class Guards:
         return self.rows.get(name, 0.0)
 
 
-def guard_bands(start, corner_list, limits, folder, workers, samples=GUARD_SAMPLES, say=print):
-    """Guard bands from the start sizing: every cell row at GUARD_CORNER, and the sound flip level at every corner."""
-    guard_corner = next(corner for corner in corner_list if corner.name == GUARD_CORNER)
-    jobs = {}
-    for seed in [None, *range(1, samples + 1)]:
-        label = seed or "nominal"
-        for bench in BENCHES:
-            jobs[f"{bench}/{label}"] = (bench_deck(bench, start, guard_corner, seed), (), bench_reader(bench, guard_corner))
-        for corner in corner_list:
-            jobs[f"sound/{corner.name}/{label}"] = (contrast.deck(start, corner, False, seed), (), contrast_reader(corner))
-    with tqdm(total=len(jobs), desc="guard bands", unit="run", leave=False, disable=None) as bar:
-        found = ngspice.run_pool(jobs, folder, workers, on_done=lambda name: bar.update())
+def cell_jobs(chosen, corner, seeds):
+    """Runs of the cell benches, named BENCH/SEED, with None for the nominal run."""
+    return {f"{bench}/{seed or 'nominal'}": (bench_deck(bench, chosen, corner, seed), (), bench_reader(bench, corner))
+            for seed in seeds for bench in BENCHES}
+
+
+def run_all(jobs, folder, workers, what, bar=None):
+    found = ngspice.run_pool(jobs, folder, workers, on_done=bar and (lambda name: bar.update()))
     failures = [str(value) for value in found.values() if isinstance(value, Exception)]
     if failures:
-        raise SearchError(f"{len(failures)} guard band runs failed; the first: {failures[0]}")
+        raise SearchError(f"{len(failures)} {what} runs failed; the first: {failures[0]}")
+    return found
 
-    rows = {}
+
+def worst_samples(found, limits, seeds):
+    """{row: (worst figure, seed)} of the cell rows over the sampled runs of cell_jobs."""
+    worst = {}
     for row, limit in limits.items():
         if row == AREA_ROW:
             continue
         bench = limit.figure.split(".", 1)[0]
-        nominal = figure_of(limit, {bench: found[f"{bench}/nominal"]})
-        drawn = [figure_of(limit, {bench: found[f"{bench}/{seed}"]}) for seed in range(1, samples + 1)]
-        rows[row] = max(nominal - min(drawn), 0.0) if limit.minimum is not None else max(max(drawn) - nominal, 0.0)
-    sound = {corner.name: max(found[f"sound/{corner.name}/{seed}"].flip_v for seed in range(1, samples + 1))
+        drawn = [(figure_of(limit, {bench: found[f"{bench}/{seed}"]}), seed) for seed in seeds]
+        worst[row] = min(drawn) if limit.minimum is not None else max(drawn)
+    return worst
+
+
+def guard_bands(start, corner_list, limits, folder, workers, samples=GUARD_SAMPLES, say=print):
+    """Guard bands from the start sizing: every cell row at GUARD_CORNER, and the sound flip level at every corner."""
+    guard_corner = next(corner for corner in corner_list if corner.name == GUARD_CORNER)
+    seeds = range(1, samples + 1)
+    jobs = cell_jobs(start, guard_corner, [None, *seeds])
+    for seed in [None, *seeds]:
+        for corner in corner_list:
+            jobs[f"sound/{corner.name}/{seed or 'nominal'}"] = (contrast.deck(start, corner, False, seed), (),
+                                                                 contrast_reader(corner, False))
+    with tqdm(total=len(jobs), desc="guard bands", unit="run", leave=False, disable=None) as bar:
+        found = run_all(jobs, folder, workers, "guard band", bar)
+
+    rows = {}
+    for row, (worst, _) in worst_samples(found, limits, seeds).items():
+        bench = limits[row].figure.split(".", 1)[0]
+        nominal = figure_of(limits[row], {bench: found[f"{bench}/nominal"]})
+        rows[row] = max(nominal - worst if limits[row].minimum is not None else worst - nominal, 0.0)
+    sound = {corner.name: max(found[f"sound/{corner.name}/{seed}"].flip_v for seed in seeds)
              - found[f"sound/{corner.name}/nominal"].flip_v for corner in corner_list}
     guards = Guards(rows, {name: max(value, 0.0) for name, value in sound.items()})
     say("guard bands from " + ", ".join(f"{row} {value:.2f}" for row, value in guards.rows.items()) + "; sound level "
@@ -205,6 +225,8 @@ def assess(evaluation, runs, corner_list, limits, guards):
             weak, sound = runs[("weak", corner.name)], runs[("sound", corner.name)]
             evaluation.levels[("weak", corner.name)] = weak.flip_v
             evaluation.levels[("sound", corner.name)] = sound.flip_v
+            if weak.beyond:
+                evaluation.beyond.add(corner.name)
             evaluation.contrast_mv[corner.name] = 1e3 * (weak.flip_v - sound.flip_v - guards.sound_v.get(corner.name, 0.0))
         area = bitcell_area_um2(evaluation.chosen)
     except (SearchError, KeyError, TypeError, rules.RuleError) as error:
@@ -250,7 +272,7 @@ class Evaluator:
                                                                     bench_reader(bench, corner))
                 for kind in ("weak", "sound"):
                     jobs[(evaluation.index, kind, corner.name)] = (contrast.deck(evaluation.chosen, corner, kind == "weak"),
-                                                                   (), contrast_reader(corner))
+                                                                   (), contrast_reader(corner, kind == "weak"))
 
         named = {f"{index:05d}_{kind}_{corner}": job for (index, kind, corner), job in jobs.items()}
         found = ngspice.run_pool(named, self.folder, self.workers, on_done=self._tick) if named else {}
@@ -258,7 +280,7 @@ class Evaluator:
             if evaluation.steps in self.known:
                 earlier = self.known[evaluation.steps]
                 evaluation.chosen, evaluation.figures, evaluation.levels = earlier.chosen, earlier.figures, earlier.levels
-                evaluation.contrast_mv, evaluation.slacks = earlier.contrast_mv, earlier.slacks
+                evaluation.contrast_mv, evaluation.slacks, evaluation.beyond = earlier.contrast_mv, earlier.slacks, earlier.beyond
                 evaluation.error, evaluation.score = earlier.error, earlier.score
             elif evaluation.chosen is not None:
                 runs = {(kind, corner): found[f"{index:05d}_{kind}_{corner}"]
@@ -337,8 +359,8 @@ def csv_row(evaluation):
                                     key=lambda item: item[1])
             row[name] = f"{evaluation.figures[(name, where)]:.4g}@{where}"
         corner_names = dict.fromkeys(corner for _, corner in evaluation.levels)
-        row["levels"] = " ".join(f"{corner}:{evaluation.levels[('weak', corner)]:.2f}/{evaluation.levels[('sound', corner)]:.2f}"
-                                 for corner in corner_names)
+        row["levels"] = " ".join(f"{corner}:{'>=' if corner in evaluation.beyond else ''}{evaluation.levels[('weak', corner)]:.2f}"
+                                 f"/{evaluation.levels[('sound', corner)]:.2f}" for corner in corner_names)
     return row
 
 
@@ -354,27 +376,16 @@ def report(evaluation, limits, guards):
     lines.append(f"{'corner':8} {'weak V':>7} {'sound V':>7} {'guard mV':>8} {'contrast mV':>11}")
     for corner, value in evaluation.contrast_mv.items():
         lines.append(f"{corner:8} {evaluation.levels[('weak', corner)]:7.3f} {evaluation.levels[('sound', corner)]:7.3f} "
-                     f"{1e3 * guards.sound_v.get(corner, 0.0):8.0f} {value:11.0f}")
+                     f"{1e3 * guards.sound_v.get(corner, 0.0):8.0f} {value:11.0f}"
+                     + (" (weak level beyond the grid)" if corner in evaluation.beyond else ""))
     return lines
 
 
 def confirm(chosen, limits, folder, workers, samples=GUARD_SAMPLES):
-    """Least figure of every cell row over the samples at GUARD_CORNER. {row: (least, seed)}"""
-    corner = corners.get(GUARD_CORNER)
-    jobs = {f"{bench}/{seed}": (bench_deck(bench, chosen, corner, seed), (), bench_reader(bench, corner))
-            for seed in range(1, samples + 1) for bench in BENCHES}
-    found = ngspice.run_pool(jobs, folder, workers)
-    failures = [str(value) for value in found.values() if isinstance(value, Exception)]
-    if failures:
-        raise SearchError(f"{len(failures)} confirmation runs failed; the first: {failures[0]}")
-    least = {}
-    for row, limit in limits.items():
-        if row == AREA_ROW:
-            continue
-        bench = limit.figure.split(".", 1)[0]
-        drawn = [(figure_of(limit, {bench: found[f"{bench}/{seed}"]}), seed) for seed in range(1, samples + 1)]
-        least[row] = min(drawn) if limit.minimum is not None else max(drawn)
-    return least
+    """Worst figure of every cell row over the samples at GUARD_CORNER. {row: (worst, seed)}"""
+    seeds = range(1, samples + 1)
+    found = run_all(cell_jobs(chosen, corners.get(GUARD_CORNER), seeds), folder, workers, "confirmation")
+    return worst_samples(found, limits, seeds)
 
 
 def plot(csv_path, png_path):
@@ -417,7 +428,7 @@ def main(argv=sys.argv[1:]):
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="ngspice runs at once")
     parser.add_argument("--method", choices=("evolve", "random"), default="evolve")
     parser.add_argument("--guard-samples", type=int, default=GUARD_SAMPLES, help="mismatch samples of the guard bands")
-    parser.add_argument("--start", default=str(sizing.SIZING), help="sizing file of the start point and guard bands")
+    parser.add_argument("--start", default=str(sizing.START), help="sizing file of the start point and guard bands")
     parser.add_argument("--folder", default=str(FOLDER), help="run folders and evaluations.csv")
     parser.add_argument("--write", metavar="SIZING_TOML", help="write the best sizing there")
     parser.add_argument("--plot", nargs=2, metavar=("CSV", "PNG"), help="only draw the convergence plot of a finished search")

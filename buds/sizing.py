@@ -6,6 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "design" / "sizing.toml"
+START = ROOT / "design" / "start.toml"  # the hand equations' sizing, where the search starts
 
 GRID_UM = 0.005
 MIN_W_UM = 0.42

@@ -213,8 +213,9 @@ Review of the RCRT periphery change
      - The search holds a detection contrast of at least 60 mV at every corner: the highest held BL level at
        which a weak cell flips, less that of a sound cell and its mismatch guard band.
      - ``buds/contrast.py`` and the search's contrast per corner in ``doc/search.md``. The case holds with
-       a held bitline: the first sizing gives 0.39 V weak against 0.34 V sound at ss_cold, 50 mV before the
-       guard band. ``tests/test_contrast.py`` compares the flip levels with the DC write trip and with
+       a held bitline: the first sizing flips at 0.40 V weak against 0.34 V sound at ss_cold, 10 mV of
+       contrast after the 50 mV guard band. The chosen sizing has 60 mV there and 150 to 280 mV at the
+       other corners. ``tests/test_contrast.py`` compares the flip levels with the DC write trip and with
        single-copy transients at tt. weak_detected and good_held come with the rcrt bench and are not run
        yet.
    * - P3

@@ -52,7 +52,7 @@ def test_a_flip_above_a_hold_still_counts():
 
 @pytest.mark.parametrize("change, message", [
     (lambda found: found.update({name: -1.0 for name in found}), "no copy flipped"),
-    (lambda found: found.update({name: 1.0 for name in found}), "top of the grid"),
+    (lambda found: found.update({name: 1.0 for name in found}), "sound copy at the top of the grid"),
     (lambda found: found.pop(contrast.value_name(5)), "no value split_005"),
     (lambda found: found.update({contrast.value_name(5): math.nan}), "not a number"),
 ])
@@ -61,6 +61,12 @@ def test_bad_runs_raise(change, message):
     change(found)
     with pytest.raises(contrast.ContrastError, match=message):
         contrast.flip_level(found, VDD)
+
+
+def test_weak_level_beyond_the_grid_is_its_top():
+    found = {contrast.value_name(index): 1.0 for index in range(len(GRID))}
+    assert contrast.flip_level(found, VDD, weak=True) == contrast.Level(GRID[-1], (), beyond=True)
+    assert not contrast.flip_level(values(0.35), VDD, weak=True).beyond
 
 
 def test_weak_deck_needs_an_open():

@@ -86,6 +86,14 @@ def test_assessment_of_good_runs():
     assert evaluation.score == pytest.approx(-evaluation.worst()[2])
 
 
+def test_weak_level_beyond_the_grid_is_marked():
+    runs = good_runs()
+    runs[("weak", "tt")] = contrast.Level(0.96, (), beyond=True)
+    evaluation = assessed(runs)
+    assert evaluation.beyond == {"tt"} and evaluation.contrast_mv["tt"] == pytest.approx(660.0)
+    assert search.csv_row(evaluation)["levels"].startswith("tt:>=0.96/0.30 ")
+
+
 def test_sound_guard_band_lowers_the_contrast():
     evaluation = assessed(good_runs(), search.Guards({}, {"fs_cold": 0.1}))
     assert evaluation.contrast_mv["fs_cold"] == pytest.approx(50.0)
@@ -183,3 +191,32 @@ def test_log_row_of_a_failed_candidate():
     row = search.csv_row(assessed(runs))
     assert row["score"] == f"{search.FAILED:g}" and "timed out" in row["error"]
     assert "least_slack" not in row and "levels" not in row
+
+
+# MISMATCH SAMPLES
+
+LEAKAGE = corners.Limit("leakage", "leakage.cell_leakage", None, 1.0)
+
+
+@pytest.mark.parametrize("first, second", [(400.0, 350.0), (350.0, 400.0)])
+def test_worst_sample_of_a_lower_bound_in_both_orders(first, second):
+    found = {"butterfly/1": {"hold_snm": first}, "butterfly/2": {"hold_snm": second}}
+    assert search.worst_samples(found, {"hold_snm": HOLD}, [1, 2]) == {"hold_snm": (350.0, 1 if first < second else 2)}
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.5), (0.5, 0.2)])
+def test_worst_sample_of_an_upper_bound_in_both_orders(first, second):
+    found = {"leakage/1": {"cell_leakage": first}, "leakage/2": {"cell_leakage": second}}
+    assert search.worst_samples(found, {"leakage": LEAKAGE}, [1, 2]) == {"leakage": (0.5, 1 if first > second else 2)}
+
+
+def test_worst_sample_with_a_figure_missing_fails():
+    found = {"butterfly/1": {"hold_snm": 400.0}, "butterfly/2": {"read_snm": 200.0}}
+    with pytest.raises(search.SearchError, match="butterfly.hold_snm was not printed"):
+        search.worst_samples(found, {"hold_snm": HOLD}, [1, 2])
+
+
+def test_failed_sample_stops_the_guard_bands(tmp_path):
+    jobs = {"iread/1": ("* no such deck\n.end\n", (), None)}
+    with pytest.raises(search.SearchError, match="1 guard band runs failed"):
+        search.run_all(jobs, tmp_path, 1, "guard band")

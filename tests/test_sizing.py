@@ -20,6 +20,8 @@ def test_committed_sizing_loads():
     chosen = sizing.load()
     assert chosen.pull_down.w_um <= 1.2
     assert sizing.SIZING.read_text().startswith("# Written by buds.search")
+    assert sizing.START.read_text().startswith("# Written by buds.equations")
+    assert sizing.load(sizing.START) != chosen
 
 
 @pytest.mark.parametrize("role", list(sizing.MIN_L_UM))

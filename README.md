@@ -6,9 +6,10 @@ L >= 0.35 um). The test is the read current ratio technique of "Weak Cell Detect
 Programmable Detection Technique" (Section V), in which eight cells of a column hold k zeros and set the level of
 the floating bitlines that are then applied to the cell under test.
 
-The sizes are kept in `design/sizing.toml`, which the sizing search writes (`doc/search.md`). The schematics are drawn in xschem, the layouts are drawn by our own
-klayout.db scripts under the logic rules, and the benches are ngspice decks. Every block is judged by `signoff`
-after extraction at the five corners of the specification (`signoff/sram6t.limits.toml`).
+The sizes are kept in `design/sizing.toml`, which the sizing search writes (`doc/search.md`). The schematics are
+drawn in xschem, the layouts are drawn by our own klayout.db scripts under the logic rules, and the benches are
+ngspice decks. Every block is judged by `signoff` after extraction at the five corners of the specification
+(`signoff/sram6t.limits.toml`).
 
 ## Commands
 
@@ -19,8 +20,9 @@ after extraction at the five corners of the specification (`signoff/sram6t.limit
 
 Other targets: `make size` runs the sizing search again and rewrites `design/sizing.toml`, `make netlists`,
 `make layout`, `make extract` and `make signoff`. The search takes `SEARCH_EVALUATIONS` (300), `SEARCH_SEED` (1)
-and `WORKERS` (all cores) from the command line. It runs about 25 ngspice decks an evaluation, so 300 evaluations
-take about 35 minutes on 8 cores. `python3 -m buds.equations` gives the first sizing from the hand equations.
+and `WORKERS` (all cores) from the command line. It runs 25 ngspice decks an evaluation, so 300 evaluations
+take about 35 minutes with five runs at once. It starts from `design/start.toml`, the first sizing from the hand
+equations, which `make start` writes again.
 Built files go to `build/`.
 
 ## Sign-off
