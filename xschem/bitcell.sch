@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -100 0 0 {name=PU1
-W=0.445
-L=0.43
+W=0.455
+L=0.48
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -27,8 +27,8 @@ C {lab_pin.sym} 240 -70 0 1 {name=l3 sig_type=std_logic lab=q}
 N 220 -100 250 -100 {lab=VDD}
 C {lab_pin.sym} 250 -100 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=PD1
-W=0.82
-L=0.305
+W=0.85
+L=0.155
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -49,8 +49,8 @@ C {lab_pin.sym} 240 130 0 1 {name=l7 sig_type=std_logic lab=VSS}
 N 220 100 250 100 {lab=VSS}
 C {lab_pin.sym} 250 100 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -100 0 1 {name=PU2
-W=0.445
-L=0.43
+W=0.455
+L=0.48
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -71,8 +71,8 @@ C {lab_pin.sym} 460 -70 0 0 {name=l11 sig_type=std_logic lab=qb}
 N 480 -100 450 -100 {lab=VDD}
 C {lab_pin.sym} 450 -100 0 0 {name=l12 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 100 0 1 {name=PD2
-W=0.82
-L=0.305
+W=0.85
+L=0.155
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -93,8 +93,8 @@ C {lab_pin.sym} 460 130 0 0 {name=l15 sig_type=std_logic lab=VSS}
 N 480 100 450 100 {lab=VSS}
 C {lab_pin.sym} 450 100 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=AX1
-W=0.485
-L=0.405
+W=0.45
+L=0.355
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -115,8 +115,8 @@ C {lab_pin.sym} 40 330 0 1 {name=l19 sig_type=std_logic lab=q}
 N 20 300 50 300 {lab=VSS}
 C {lab_pin.sym} 50 300 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 300 0 1 {name=AX2
-W=0.485
-L=0.405
+W=0.45
+L=0.355
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
