@@ -82,9 +82,9 @@ First review
      - The objective is the five cell rows at five corners, one ngspice process per corner, with a mismatch
        guard band. The search stops at a fixed evaluation count.
      - ``buds/search.py`` stops at a fixed count of evaluations (``SEARCH_EVALUATIONS``, 300) and logs every
-       one to ``build/search/evaluations.csv``. About 25 decks a candidate (three cell benches and two
-       contrast decks at five corners) with the models read by ``.include``, so 300 evaluations take about 35
-       minutes on 8 cores. ``doc/search.md`` compares the winner's figures with sign-off's.
+       one to ``build/search/evaluations.csv``. 25 decks a candidate (three cell benches and two contrast
+       decks at five corners), with the models read by ``.include``, so 300 evaluations took 33 minutes with
+       five runs at once. ``doc/search.md`` compares the winner's figures with sign-off's.
        ``tests/test_search.py`` covers the count, the seed and failed candidates.
    * - m1
      - Running both cells under test in each rcrt call made 420 transients.
@@ -214,7 +214,7 @@ Review of the RCRT periphery change
        which a weak cell flips, less that of a sound cell and its mismatch guard band.
      - ``buds/contrast.py`` and the search's contrast per corner in ``doc/search.md``. The case holds with
        a held bitline: the first sizing flips at 0.40 V weak against 0.34 V sound at ss_cold, 10 mV of
-       contrast after the 50 mV guard band. The chosen sizing has 60 mV there and 150 to 280 mV at the
+       contrast after the 50 mV guard band. The chosen sizing has 60 mV there and 140 to 260 mV at the
        other corners. ``tests/test_contrast.py`` compares the flip levels with the DC write trip and with
        single-copy transients at tt. weak_detected and good_held come with the rcrt bench and are not run
        yet.

@@ -21,7 +21,7 @@ ngspice decks. Every block is judged by `signoff` after extraction at the five c
 Other targets: `make size` runs the sizing search again and rewrites `design/sizing.toml`, `make netlists`,
 `make layout`, `make extract` and `make signoff`. The search takes `SEARCH_EVALUATIONS` (300), `SEARCH_SEED` (1)
 and `WORKERS` (all cores) from the command line. It runs 25 ngspice decks an evaluation, so 300 evaluations
-take about 35 minutes with five runs at once. It starts from `design/start.toml`, the first sizing from the hand
+take about 33 minutes with five runs at once. It starts from `design/start.toml`, the first sizing from the hand
 equations, which `make start` writes again.
 Built files go to `build/`.
 

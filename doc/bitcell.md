@@ -5,21 +5,21 @@ the sizing search writes (`doc/search.md`).
 
 | device | model | W (um) | L (um) |
 | --- | --- | --- | --- |
-| pull-down PD1, PD2 | sky130_fd_pr__nfet_01v8_lvt | 0.82 | 0.305 |
-| access AX1, AX2 | sky130_fd_pr__nfet_01v8_lvt | 0.485 | 0.405 |
-| pull-up PU1, PU2 | sky130_fd_pr__pfet_01v8_lvt | 0.445 | 0.43 |
+| pull-down PD1, PD2 | sky130_fd_pr__nfet_01v8_lvt | 0.85 | 0.155 |
+| access AX1, AX2 | sky130_fd_pr__nfet_01v8_lvt | 0.45 | 0.355 |
+| pull-up PU1, PU2 | sky130_fd_pr__pfet_01v8_lvt | 0.455 | 0.48 |
 
-The cell ratio is 2.25 and the pull-up ratio 0.86. Three things set the shape: the write margin at fs_cold, the
+The cell ratio is 4.33 and the pull-up ratio 0.75. Three things set the shape: the write margin at fs_cold, the
 cell area, and the detection contrast at ss_cold (the bitline level at which a cell with an open in its pull-up
 flips, against that of a sound cell). A long access device keeps the write margin at fs_cold with a pull-up that
 is much stronger than the first sizing's, and that pull-up lets a weak cell flip well above the level at which a
-sound one does. The long access device also weakens the read path, so the pull-down is lengthened to keep the read
-current near the access device's.
+sound one does. The long, narrow access device also weakens the read path, so a short pull-down keeps the read SNM
+high.
 
 The first sizing (PD 0.60/0.15, AX 0.60/0.25, PU 0.42/0.70) came from the square-law relations in
 `buds/equations.py`, with device parameters fitted from single-device DC sweeps at each corner. It is the search's
-start point and the source of its mismatch guard bands. It met every cell row but had 0.03 um2 of area left and a
-detection contrast of 10 mV at ss_cold.
+start point and the source of its mismatch guard bands. It is kept in `design/start.toml`. It met every cell row but
+had 0.03 um2 of area left and a detection contrast of 10 mV at ss_cold.
 
 ## Layout
 
@@ -49,13 +49,13 @@ Arrays are built from the bounding box as pitch:
 - Columns may be mirrored in x or repeated. The WL and supply rails, the n-well, the implants, the npc band and
   LVTN reach the side edges and join across them, while the bitlines stay inside.
 
-The bounding box is 3.290 um by 2.755 um, 9.06 um2 against the 10 um2 limit. The lengths of the access device and
+The bounding box is 3.190 um by 2.730 um, 8.71 um2 against the 10 um2 limit. The lengths of the access device and
 the pull-up make the cell wider. `bitcell_area_um2(sizing)` returns the same box from the floorplan arithmetic
 alone, for the sizing search.
 
 | sizing (W/L in um) | area (um2) |
 | --- | --- |
-| design/sizing.toml | 9.06 |
+| design/sizing.toml | 8.71 |
 | first sizing | 9.97 |
 | every device at its minimum | 7.77 |
 | PD 1.2/0.15, AX 0.6/0.15, PU 0.5/0.35 | 9.05 |
@@ -64,35 +64,34 @@ alone, for the sizing search.
 ## Figures
 
 The table gives the cell rows at every corner. The extracted figures come from `signoff run signoff/sram6t.toml`
-at commit 8bfff26 (DRC, LVS and extraction clean), and the schematic figures from
+at commit fdf415b (DRC, LVS and extraction clean), and the schematic figures from
 `signoff sim signoff/sram6t.toml BENCH --schematic --samples 0` at the same commit.
 
 | corner | hold SNM (mV) | read SNM (mV) | write margin (mV) | read current (uA) | leakage (nA) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 499.08 / 498.71 | 307.83 / 307.29 | 383.23 / 387.23 | 36.44 / 35.13 | 0.262 |
-| ss_cold | 485.83 / 485.81 | 278.67 / 278.76 | 307.02 / 307.03 | 22.82 / 22.07 | 0.005 |
-| ff_hot | 471.41 / 469.85 | 278.90 / 276.22 | 456.87 / 463.48 | 47.74 / 46.08 | 174.4 |
-| sf_hot | 415.73 / 415.31 | 231.15 / 230.33 | 407.91 / 409.72 | 26.17 / 25.48 | 0.890 |
-| fs_cold | 405.92 / 406.07 | 312.67 / 312.58 | 235.10 / 238.68 | 23.78 / 22.93 | 0.835 |
+| tt | 496.38 / 496.09 | 326.95 / 326.05 | 381.21 / 385.21 | 41.22 / 39.48 | 0.103 |
+| ss_cold | 475.71 / 475.70 | 266.68 / 266.69 | 308.80 / 308.82 | 24.74 / 23.82 | 0.005 |
+| ff_hot | 464.36 / 462.70 | 311.77 / 307.71 | 443.66 / 450.27 | 55.98 / 53.61 | 96.04 |
+| sf_hot | 404.22 / 403.81 | 247.40 / 246.01 | 406.11 / 407.91 | 30.53 / 29.55 | 0.936 |
+| fs_cold | 369.85 / 369.91 | 298.61 / 298.55 | 247.65 / 249.45 | 25.84 / 24.77 | 0.251 |
 
 Each pair is extracted / schematic, and leakage is extracted. Extraction lowers the write margin by up to 7 mV and
-raises the read current by up to 4%.
+raises the read current by up to 4.5%.
 
-With 40 mismatch samples on the extracted cell at tt, the least hold SNM is 477.06 mV, the least read SNM
-288.94 mV, the least write margin 349.23 mV and the least read current 33.06 uA. The stretch rows give 384.72 mV of
-hold SNM at fs_cold, 211.33 mV of read SNM at sf_hot and 200.88 mV of write margin at fs_cold (sample 15), which
-meets its 200 mV only just. The samples of the extracted netlist are not those of the schematic with the same seed,
+With 40 mismatch samples on the extracted cell at tt, the least hold SNM is 475.77 mV, the least read SNM
+301.73 mV, the least write margin 349.21 mV and the least read current 38.09 uA. The stretch rows give 338.92 mV of
+hold SNM at fs_cold, 226.41 mV of read SNM at sf_hot and 213.44 mV of write margin at fs_cold (sample 23). The samples of the extracted netlist are not those of the schematic with the same seed,
 because the extracted devices come in another order.
 
-The leakage row is a stretch row and is missed at ff_hot. The pull-up (0.445/0.43) leaks 0.83 nA with its gate off
-at fs_cold and 174 nA at ff_hot, against 0.02 nA and 20 nA for the first sizing's 0.42/0.70 device, so the kit's
+The leakage row is a stretch row and is missed at ff_hot. The pull-up (0.455/0.48) leaks 0.25 nA with its gate off
+at fs_cold and 95 nA at ff_hot, against 0.02 nA and 20 nA for the first sizing's 0.42/0.70 device, so the kit's
 model gives this pull-up a much lower threshold. The search does not weigh leakage.
 
 The benches print both sides of the cell and take the worse (`benches/ncurve.sp`, `benches/iread.sp`,
 `benches/leakage.sp`). Each DC bench sets the state with `.nodeset`, checks it and stops with an error when the cell
 sits in the other state. The write margin is the BL level of the flip in a DC sweep of BL down from VDD, and the
 N-curve figures (`svnm`, `sinm`, `wtv`, `wti`) are printed beside it. At fs_cold the N-curve's write-trip voltage is
-425.76 mV against a write margin of 238.68 mV (schematic), so the two must not be confused.
+398.21 mV against a write margin of 249.45 mV (schematic), so the two must not be confused.
 
 ## Hand equations
 
@@ -118,4 +117,4 @@ The hand write margin is low by 40 to 170 mV, most at ff_hot, so it is a safe sc
 the least write margin is 435.6 mV at tt and 255.6 mV at fs_cold, and the least read current 47.6 uA at tt and
 24.6 uA at fs_cold. `tests/test_equations.py` compares the hand read bump and write level with an ngspice run at tt
 within 25%, and `tests/test_benches.py` compares the read current bench with the hand read current of the
-committed sizing at tt within 25% (35.1 uA against 38.0 uA at commit 8bfff26).
+committed sizing at tt within 25% (39.5 uA against 42.5 uA at commit fdf415b).

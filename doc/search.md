@@ -28,8 +28,9 @@ held at one level of the grid and BLB at VDD:
 | flip | V(QB) - V(Q) of at least 500 mV at the read-out |
 | weak cell | the corner's r_open (10 MOhm) between the Q-side pull-up's drain and Q, Q charged to VDD by `.ic` |
 
-A copy between the 500 mV bars is undecided and counts as no flip. A run where no copy flips, or where the top copy
-does, is an error. The held bitline makes the contrast conservative. In the real test the bitline floats, so a
+A copy between the 500 mV bars is undecided and counts as no flip. A run where no copy flips is an error. Where the
+top copy flips, the weak level is taken as the top of the grid, which can only understate the contrast, and a sound
+run is an error. The held bitline makes the contrast conservative. In the real test the bitline floats, so a
 sound cell that holds also pulls its bitline up, while the weak cell cannot.
 
 Candidates are ranked in tiers. Every candidate that meets the cell rows and the contrast beats every one that
@@ -39,7 +40,7 @@ shortfall of contrast. A candidate whose simulation fails or prints no figure is
 ### Guard bands
 
 The guard bands come from one 40-sample run (seeds 1 to 40, `.option seed`) of the start point, the first sizing
-from the hand equations. For the cell rows they are the nominal figure at tt less the worst sample, and they are
+from the hand equations, kept in `design/start.toml`. For the cell rows they are the nominal figure at tt less the worst sample, and they are
 taken off the figure at every corner. For the contrast they are the highest sound flip level over the samples less
 the nominal one, at each corner. In one contrast run every copy is its own mismatch sample, so the sound guard band
 is the worst of about 3,000 cells near the flip level and errs on the safe side.
@@ -77,67 +78,67 @@ and the contrast bound of 60 mV.
 
 ## Result
 
-Of 300 evaluations, 36 met every cell row and the contrast, the first at evaluation 60. The best is evaluation 222.
+Of 300 evaluations, 35 met every cell row and the contrast, the first at evaluation 60. The best is evaluation 294.
 
 | device | W (um) | L (um) |
 | --- | --- | --- |
-| pull-down | 0.82 | 0.305 |
-| access | 0.485 | 0.405 |
-| pull-up | 0.445 | 0.43 |
+| pull-down | 0.85 | 0.155 |
+| access | 0.45 | 0.355 |
+| pull-up | 0.455 | 0.48 |
 
 | row | worst figure | corner | limit | guard band | slack |
 | --- | --- | --- | --- | --- | --- |
-| hold SNM | 406.07 mV | fs_cold | 300 mV | 21.94 mV | 0.280 |
-| read SNM | 230.33 mV | sf_hot | 100 mV | 29.15 mV | 1.012 |
-| write margin | 238.68 mV | fs_cold | 200 mV | 18.04 mV | 0.103 |
-| read current | 22.07 uA | ss_cold | 10 uA | 2.83 uA | 0.924 |
-| cell area | 9.06 um2 | | 10 um2 | | 0.094 |
+| hold SNM | 369.91 mV | fs_cold | 300 mV | 21.94 mV | 0.160 |
+| read SNM | 246.01 mV | sf_hot | 100 mV | 29.15 mV | 1.169 |
+| write margin | 249.45 mV | fs_cold | 200 mV | 18.04 mV | 0.157 |
+| read current | 23.82 uA | ss_cold | 10 uA | 2.83 uA | 1.098 |
+| cell area | 8.71 um2 | | 10 um2 | | 0.129 |
 
 The slack of each row at each corner, from the schematic figures:
 
 | row | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 | --- | --- | --- | --- | --- | --- |
-| hold SNM | 0.589 | 0.546 | 0.493 | 0.311 | 0.280 |
-| read SNM | 1.781 | 1.496 | 1.471 | 1.012 | 1.834 |
-| write margin | 0.846 | 0.445 | 1.227 | 0.958 | 0.103 |
-| read current | 2.230 | 0.924 | 3.325 | 1.265 | 1.010 |
+| hold SNM | 0.580 | 0.513 | 0.469 | 0.273 | 0.160 |
+| read SNM | 1.969 | 1.375 | 1.786 | 1.169 | 1.694 |
+| write margin | 0.836 | 0.454 | 1.161 | 0.949 | 0.157 |
+| read current | 2.665 | 1.099 | 4.078 | 1.672 | 1.194 |
 
 | corner | weak flip level | sound flip level | guard band | contrast |
 | --- | --- | --- | --- | --- |
-| tt | 0.59 V | 0.38 V | 40 mV | 170 mV |
+| tt | 0.60 V | 0.38 V | 40 mV | 180 mV |
 | ss_cold | 0.41 V | 0.30 V | 50 mV | 60 mV |
-| ff_hot | 0.78 V | 0.46 V | 40 mV | 280 mV |
-| sf_hot | 0.60 V | 0.40 V | 30 mV | 170 mV |
-| fs_cold | 0.41 V | 0.23 V | 30 mV | 150 mV |
+| ff_hot | 0.75 V | 0.45 V | 40 mV | 260 mV |
+| sf_hot | 0.61 V | 0.40 V | 30 mV | 180 mV |
+| fs_cold | 0.41 V | 0.24 V | 30 mV | 140 mV |
 
-With 40 mismatch samples at tt the least figures are 483.85 mV of hold SNM (seed 16), 288.50 mV of read SNM
-(seed 21), 367.25 mV of write margin (seed 14) and 33.52 uA of read current (seed 14).
+With 40 mismatch samples at tt the least figures are 478.20 mV of hold SNM (seed 24), 301.22 mV of read SNM
+(seed 21), 365.21 mV of write margin (seed 14) and 37.45 uA of read current (seed 14).
 
-The aim of a 15% slack on every row is not reached. The smallest slack is 9.4%, set by the cell area (9.06 um2), with
-the write margin at fs_cold next at 10.3%. Both pull against the contrast at ss_cold, which sits at its bound. A
-weak cell flips higher when the pull-up on its other side is strong, and a sound cell flips lower when its own
-pull-up is strong, so the contrast asks for a strong pull-up. The write margin at fs_cold then needs a long access
-device, and a long access device and a wider pull-up widen the cell. The first sizing, with its long, weak pull-up,
-had a contrast of only 10 mV at ss_cold after the guard band. No candidate reached 15% even without the contrast.
-The best slack among those that met the rows alone was 11.6% (evaluation 214, 8.85 um2, 50 mV of contrast at
-ss_cold), and ss_cold was the corner of least contrast in every evaluation that ran.
+The aim of a 15% slack on every row is not reached. The smallest slack is 12.9%, set by the cell area (8.71 um2),
+with the write margin and hold SNM at fs_cold next at 15.7% and 16.0%. All three pull against the contrast at
+ss_cold, which sits at its bound. A weak cell flips higher when the pull-up on its other side is strong, and a sound
+cell flips lower when its own pull-up is strong, so the contrast asks for a strong pull-up. The write margin at
+fs_cold then needs a long access device, and the long access device widens the cell. The first sizing, with its
+long, weak pull-up, had a contrast of only 10 mV at ss_cold after the guard band. ss_cold was the corner of least
+contrast in all 300 evaluations, and no evaluation reached a 15% slack even without the contrast. The best
+feasible slack was still rising at the last generation, so a larger count of evaluations may find more.
 
-The chosen pull-up leaks much more than the first sizing's (`doc/bitcell.md`), because the kit's model gives the
-0.445/0.43 device a lower threshold. The search does not weigh leakage, which is a stretch row.
+The pull-up of this sizing leaks more than the first sizing's with its gate off (`doc/bitcell.md`). The search does
+not weigh leakage, which is a stretch row.
 
 ## Against sign-off
 
-Sign-off's figures of the same sizing on the extracted cell agree with the search's schematic figures within
-2%, except the read current, which extraction raises by 3 to 4%.
+Sign-off's figures of the same sizing on the extracted cell agree with the search's schematic figures within 1%,
+except the read current, which extraction raises by 4%.
 
 | row | search (schematic) | sign-off (extracted) |
 | --- | --- | --- |
-| hold SNM | 406.07 mV at fs_cold | 405.92 mV at fs_cold |
-| read SNM | 230.33 mV at sf_hot | 231.15 mV at sf_hot |
-| write margin | 238.68 mV at fs_cold | 235.10 mV at fs_cold |
-| read current | 22.07 uA at ss_cold | 22.82 uA at ss_cold |
-| cell area | 9.06 um2 | 9.064 um2 |
-| write margin, 40 samples at tt | 367.25 mV | 349.23 mV |
+| hold SNM | 369.91 mV at fs_cold | 369.85 mV at fs_cold |
+| read SNM | 246.01 mV at sf_hot | 247.40 mV at sf_hot |
+| write margin | 249.45 mV at fs_cold | 247.65 mV at fs_cold |
+| read current | 23.82 uA at ss_cold | 24.74 uA at ss_cold |
+| cell area | 8.71 um2 | 8.709 um2 |
+| write margin, 40 samples at tt | 365.21 mV | 349.21 mV |
 
 The mismatch figures differ more, because the extracted devices come in another order and draw other samples for
 the same seed.
@@ -153,14 +154,14 @@ Plain random sampling over the same bounds, with the same seed, count and start 
 
 ## Runs
 
-Every figure above comes from these runs. The search and the benchmark ran on 8 cores.
+Every figure above comes from these runs. The search and the benchmark ran at the same time on 8 cores.
 
 | figures | commit | command |
 | --- | --- | --- |
-| search, guard bands, plot | 4e8862f | `python3 -m buds.search --evaluations 300 --seed 1 --workers 5 --method evolve --write SIZING`, then `python3 -m buds.search --plot build/search/evaluations.csv doc/search.png` (35 minutes) |
-| benchmark | 4e8862f | `python3 -m buds.search --evaluations 300 --seed 1 --workers 3 --method random` |
-| schematic slack per corner | 8bfff26 | `signoff sim signoff/sram6t.toml BENCH --schematic --samples 0` for butterfly, ncurve and iread |
-| sign-off | 8bfff26 | `signoff run signoff/sram6t.toml` |
+| search, guard bands, plot | fe134fd | `python3 -m buds.search --evaluations 300 --seed 1 --workers 5 --write SIZING` (33 minutes), then `python3 -m buds.search --plot build/search/evaluations.csv doc/search.png`. This is `make size` with five workers. |
+| benchmark | fe134fd | `python3 -m buds.search --evaluations 300 --seed 1 --workers 3 --method random` |
+| schematic slack per corner | fdf415b | `signoff sim signoff/sram6t.toml BENCH --schematic --samples 0` for butterfly, ncurve and iread |
+| sign-off | fdf415b | `signoff run signoff/sram6t.toml` |
 
-Both search runs started from the first sizing committed at 4e8862f, which is what `make size` does there. The
-result does not depend on the number of workers.
+The result does not depend on the number of workers. An earlier run at commit 4e8862f counted a weak level beyond
+the grid as a failed run, lost five candidates that way and ended at 9.4% (evaluation 222).
