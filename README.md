@@ -32,6 +32,10 @@ every layout, extracts it and simulates the benches on the extracted netlists at
 Only a last line of SIGNOFF PASS is signed off. What is not met or not built yet is listed in `signoff/pending`,
 which CI prints.
 
+CI (`.ci/run`) builds every netlist and layout from source, runs `make test` and `signoff run` whole, and fails when
+either fails. It does not run the sizing search. On a clean clone with an empty HOME and 2 cores it took 3 minutes
+26 seconds at commit c32e54b, 2 minutes 35 seconds of it in the spec check of `signoff run`.
+
 ## Tools
 
 | tool | use |

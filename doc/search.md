@@ -30,8 +30,8 @@ held at one level of the grid and BLB at VDD:
 
 A copy between the 500 mV bars is undecided and counts as no flip. A run where no copy flips is an error. Where the
 top copy flips, the weak level is taken as the top of the grid, which can only understate the contrast, and a sound
-run is an error. The held bitline makes the contrast conservative. In the real test the bitline floats, so a
-sound cell that holds also pulls its bitline up, while the weak cell cannot.
+run is an error. We expect the held bitline to understate the contrast, because in the real test the bitline
+floats and a sound cell that holds pulls it up, while the weak cell cannot.
 
 Candidates are ranked in tiers. Every candidate that meets the cell rows and the contrast beats every one that
 misses the contrast, which beats every one that misses a cell row. Within a tier the smallest slack ranks, or the
@@ -40,10 +40,10 @@ shortfall of contrast. A candidate whose simulation fails or prints no figure is
 ### Guard bands
 
 The guard bands come from one 40-sample run (seeds 1 to 40, `.option seed`) of the start point, the first sizing
-from the hand equations, kept in `design/start.toml`. For the cell rows they are the nominal figure at tt less the worst sample, and they are
-taken off the figure at every corner. For the contrast they are the highest sound flip level over the samples less
-the nominal one, at each corner. In one contrast run every copy is its own mismatch sample, so the sound guard band
-is the worst of about 3,000 cells near the flip level and errs on the safe side.
+from the hand equations, kept in `design/start.toml`. For the cell rows they are the nominal figure at tt less the
+worst sample, and they are taken off the figure at every corner. For the contrast they are the highest sound flip
+level over the samples less the nominal one, at each corner. In one contrast run every copy is its own mismatch
+sample, so the sound guard band is the worst of 3,500 to 4,200 cells and errs on the safe side.
 
 | row | guard band |
 | --- | --- |
@@ -149,8 +149,12 @@ Plain random sampling over the same bounds, with the same seed, count and start 
 
 | method | evaluations to the first feasible sizing | feasible sizings | best smallest slack |
 | --- | --- | --- | --- |
-| differential evolution | 60 | 36 | 0.094 |
-| random sampling | RANDOM_FIRST | RANDOM_COUNT | RANDOM_BEST |
+| differential evolution | 60 | 35 | 0.129 |
+| random sampling | 151 | 1 | 0.012 |
+
+Random sampling found one feasible sizing in 300, with 1.2% of area left. The feasible region is a thin band
+between the contrast at ss_cold on one side and the area and write margin at fs_cold on the other, which evolution
+follows and random draws seldom hit.
 
 ## Runs
 
