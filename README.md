@@ -33,8 +33,8 @@ Only a last line of SIGNOFF PASS is signed off. What is not met or not built yet
 which CI prints.
 
 CI (`.ci/run`) builds every netlist and layout from source, runs `make test` and `signoff run` whole, and fails when
-either fails. It does not run the sizing search. On a clean clone with an empty HOME and 2 cores it took 3 minutes
-26 seconds at commit c32e54b, 2 minutes 35 seconds of it in the spec check of `signoff run`.
+either fails. It does not run the sizing search. On a clean clone with an empty HOME and 2 cores it took 2 minutes
+at commit 4c0d092, 88 seconds of it in the spec check of `signoff run`.
 
 ## Tools
 
