@@ -6,7 +6,7 @@ import math
 import os
 import sys
 import threading
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -252,12 +252,15 @@ class Evaluator:
 
     def batch(self, points):
         evaluations = []
+        repeats = {}  # position in the batch: steps of an evaluation already run or queued
         jobs = {}
-        for steps in points:
+        queued = {}
+        for position, steps in enumerate(points):
             steps = tuple(int(round(value)) for value in steps)
-            evaluation = Evaluation(len(self.history) + len(evaluations) + 1, steps)
+            evaluation = Evaluation(len(self.history) + position + 1, steps)
             evaluations.append(evaluation)
-            if steps in self.known:
+            if steps in self.known or steps in queued:
+                repeats[position] = steps
                 self._tick(None, self.runs_per_evaluation)
                 continue
             try:
@@ -266,6 +269,7 @@ class Evaluator:
                 evaluation.error = f"rejected: {error}"
                 self._tick(None, self.runs_per_evaluation)
                 continue
+            queued[steps] = evaluation
             for corner in self.corner_list:
                 for bench in BENCHES:
                     jobs[(evaluation.index, bench, corner.name)] = (bench_deck(bench, evaluation.chosen, corner), (),
@@ -276,17 +280,13 @@ class Evaluator:
 
         named = {f"{index:05d}_{kind}_{corner}": job for (index, kind, corner), job in jobs.items()}
         found = ngspice.run_pool(named, self.folder, self.workers, on_done=self._tick) if named else {}
+        for steps, evaluation in queued.items():
+            runs = {(kind, corner): found[f"{index:05d}_{kind}_{corner}"]
+                    for (index, kind, corner) in jobs if index == evaluation.index}
+            self.known[steps] = assess(evaluation, runs, self.corner_list, self.limits, self.guards)
+        for position, steps in repeats.items():
+            evaluations[position] = replace(self.known[steps], index=evaluations[position].index)
         for evaluation in evaluations:
-            if evaluation.steps in self.known:
-                earlier = self.known[evaluation.steps]
-                evaluation.chosen, evaluation.figures, evaluation.levels = earlier.chosen, earlier.figures, earlier.levels
-                evaluation.contrast_mv, evaluation.slacks, evaluation.beyond = earlier.contrast_mv, earlier.slacks, earlier.beyond
-                evaluation.error, evaluation.score = earlier.error, earlier.score
-            elif evaluation.chosen is not None:
-                runs = {(kind, corner): found[f"{index:05d}_{kind}_{corner}"]
-                        for (index, kind, corner) in jobs if index == evaluation.index}
-                assess(evaluation, runs, self.corner_list, self.limits, self.guards)
-                self.known[evaluation.steps] = evaluation
             self.history.append(evaluation)
             if self.log:
                 self.log(evaluation)

@@ -220,3 +220,21 @@ def test_failed_sample_stops_the_guard_bands(tmp_path):
     jobs = {"iread/1": ("* no such deck\n.end\n", (), None)}
     with pytest.raises(search.SearchError, match="1 guard band runs failed"):
         search.run_all(jobs, tmp_path, 1, "guard band")
+
+
+# REPEATED POINTS
+
+def test_repeated_point_runs_once(tmp_path, monkeypatch):
+    ran = []
+
+    def fake_pool(jobs, root, workers, on_done=None):
+        ran.extend(jobs)
+        return {name: good_runs()[tuple(name.split("_", 2)[1:])] for name in jobs}
+
+    monkeypatch.setattr(search.ngspice, "run_pool", fake_pool)
+    evaluator = search.Evaluator(CORNERS, LIMITS, NO_GUARDS, tmp_path, workers=1)
+    scores = evaluator.batch([START, START]) + evaluator.batch([START])
+    assert len(ran) == len(CORNERS) * (len(search.BENCHES) + 2)
+    assert scores[0] == scores[1] == scores[2] < 0
+    assert [evaluation.index for evaluation in evaluator.history] == [1, 2, 3]
+    assert evaluator.history[2].figures == evaluator.history[0].figures
