@@ -1,7 +1,8 @@
 PYTHON ?= python3
-XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEMRC ?= xschem/xschemrc
 CONFIG = signoff/sram6t.toml
-CELLS = bitcell
+CELLS = bitcell wl_or2 ratio8 array8x8 rcrt_column
+DRAWN = $(filter-out bitcell,$(CELLS))
 SEARCH_EVALUATIONS ?= 300
 SEARCH_SEED ?= 1
 WORKERS ?= $(shell nproc)
@@ -43,24 +44,33 @@ xschem/bitcell.sch: design/sizing.toml
 	$(PYTHON) -m buds.schematic xschem/bitcell.sch
 	touch $@
 
+# The block schematics and their symbols are written by buds.drawing from buds/blocks.py and committed.
+$(DRAWN:%=xschem/%.sch) xschem/ratio8.sym xschem/wl_or2.sym &: buds/drawing.py buds/blocks.py
+	$(PYTHON) -m buds.drawing xschem
+	touch $(DRAWN:%=xschem/%.sch) xschem/ratio8.sym xschem/wl_or2.sym
+
+build/netlist/ratio8.spice build/netlist/array8x8.spice: xschem/bitcell.sch xschem/bitcell.sym
+build/netlist/rcrt_column.spice: xschem/bitcell.sch xschem/ratio8.sch xschem/ratio8.sym xschem/wl_or2.sch xschem/wl_or2.sym
+
 # xschem can exit 0 without writing a netlist, so the file is checked afterwards.
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	rm -f $@
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1' -o $(@D) -N $(@F) $<
 	test -s $@
+	! grep -q "IS MISSING" $@
 
 # LAYOUT
 layout: $(LAYOUTS)
 
-build/gds/bitcell.gds: design/sizing.toml $(wildcard buds/layout/*.py)
+build/gds/%.gds: design/sizing.toml buds/blocks.py $(wildcard buds/layout/*.py)
 	@mkdir -p $(@D)
-	$(PYTHON) -m buds.layout.bitcell $@
+	$(PYTHON) -m buds.layout.$* $@
 
-doc/bitcell.png: build/gds/bitcell.gds buds/layout/picture.py
+doc/%.png: build/gds/%.gds buds/layout/picture.py
 	$(PYTHON) -m buds.layout.picture $< $@
 
-picture: doc/bitcell.png
+picture: $(CELLS:%=doc/%.png)
 
 # SIGN-OFF
 extract: netlists layout
