@@ -20,16 +20,16 @@ class Device:
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 
-# WORDLINE OR GATE
-# A NOR2 and an inverter. The pulse goes to B, whose pull-up sits next to the output, so the falling pulse edge
-# does not wait for the series node to charge.
-WL_OR2 = {
-    "MP1": Device(PFET, 0.84, 0.35, "n1", "A", "VDD", "VDD"),
-    "MP2": Device(PFET, 0.84, 0.35, "nor", "B", "n1", "VDD"),
-    "MN1": Device(NFET, 0.42, 0.15, "nor", "A", "VSS", "VSS"),
-    "MN2": Device(NFET, 0.42, 0.15, "nor", "B", "VSS", "VSS"),
-    "MP3": Device(PFET, 0.84, 0.35, "X", "nor", "VDD", "VDD"),
-    "MN3": Device(NFET, 0.42, 0.15, "X", "nor", "VSS", "VSS"),
+# RATIO WORDLINE DRIVER
+# RWL = RWLIN or PULSE, as one NAND2 of the inverted inputs, so that the test pulse passes a single stage. The pulse
+# comes in active low on PULSEB, whose pull-down sits next to the output.
+RWL_DRIVER = {
+    "MPA": Device(PFET, 0.42, 0.35, "rwlinb", "RWLIN", "VDD", "VDD"),
+    "MNA": Device(NFET, 0.42, 0.15, "rwlinb", "RWLIN", "VSS", "VSS"),
+    "MP1": Device(PFET, 1.65, 0.35, "RWL", "rwlinb", "VDD", "VDD"),
+    "MP2": Device(PFET, 1.65, 0.35, "RWL", "PULSEB", "VDD", "VDD"),
+    "MN2": Device(NFET, 1.26, 0.15, "RWL", "PULSEB", "mid", "VSS"),
+    "MN1": Device(NFET, 1.26, 0.15, "mid", "rwlinb", "VSS", "VSS"),
 }
 
 # BITLINE PRECHARGE
@@ -53,14 +53,14 @@ def _numbered(prefix, count=ROWS):
 
 BLOCKS = {
     "bitcell": Block("bitcell", ("BL", "BLB", "WL", "VDD", "VSS"), 1, 0),
-    "wl_or2": Block("wl_or2", ("A", "B", "X", "VDD", "VSS"), 0, len(WL_OR2)),
+    "rwl_driver": Block("rwl_driver", ("RWLIN", "PULSEB", "RWL", "VDD", "VSS"), 0, len(RWL_DRIVER)),
     "ratio8": Block("ratio8", ("BL", "BLB") + _numbered("RWL") + ("VDD", "VSS"), ROWS, 0),
     "array8x8": Block("array8x8",
                       tuple(name for column in range(COLUMNS) for name in (f"BL{column}", f"BLB{column}"))
                       + _numbered("WL") + ("VDD", "VSS"), ROWS * COLUMNS, 0),
     "rcrt_column": Block("rcrt_column",
-                         ("BL", "BLB") + _numbered("WL") + _numbered("RWLIN") + ("PULSE", "PREB", "VDD", "VSS"),
-                         2 * ROWS, ROWS * len(WL_OR2) + len(PRECHARGE)),
+                         ("BL", "BLB") + _numbered("WL") + _numbered("RWLIN") + ("PULSEB", "PREB", "VDD", "VSS"),
+                         2 * ROWS, ROWS * len(RWL_DRIVER) + len(PRECHARGE)),
 }
 
 

@@ -251,3 +251,67 @@ Review of the RCRT periphery change
 Cases that held: ``m = 56`` on the kit's nfet_01v8_lvt multiplies its capacitance while ``mult = 56`` does
 not (to be caught by the bitline load test of R1), the leakage of the load devices is harmless, the ideal-pulse
 widths agree with a low-Vt one-shot's tracking, and one-shot start-up and tap changes cannot glitch.
+
+Review of the column blocks
+---------------------------
+
+The detailed design of the ratio group, the array, the RCRT column and the pattern bench was reviewed before the
+blocks were signed off, with schematic-level runs of the committed sizing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The ratio wordline OR gate was a NOR2 and an inverter. The pulse passed two stages with a slow series
+       pull-up, so a 200 ps pulse came out at 334 ps at tt and 413 ps at ss_cold, and a 100 ps pulse never
+       reached half the supply at ss_cold (peak 0.49 V). The eight gates of one column spread by 18 ps (one
+       sigma) at ss_cold.
+     - serious
+     - The driver is one NAND2 of the inverted inputs (cell ``rwl_driver``), RWL = RWLIN or PULSE, with the
+       pulse arriving active low on PULSEB and its pull-down next to the output. A small inverter makes the
+       inverted RWLIN, which is not timing critical. The column's port is PULSEB.
+     - ``tests/test_rwl_driver.py``: a 200 ps pulse comes out within 50 ps at tt, ss_cold and ff_hot (193, 181
+       and 197 ps), and a 100 ps pulse crosses half the supply at ss_cold (53 ps). The pulse bench measured on
+       the ratio wordlines comes with the one-shot and is not written yet.
+   * - B2
+     - The 1.0/0.35 precharge pair takes 9.6 ns at ss_cold to bring a 130 fF bitline from 0 V to within 10 mV
+       of VDD, and there is no equalizer, so a short precharge leaves the two bitlines apart by more than a
+       code step.
+     - serious
+     - The pair is kept at 1.0/0.35, because a wider pair leaks more into the floating bitlines (b1). The
+       precharge time is a design value of at least 13 ns at ss_cold, and the rcrt bench checks that both
+       bitlines are within 5 mV of VDD when PREB rises.
+     - rcrt bench. Not written yet.
+   * - B3
+     - A sign test with no threshold judged a cell whose access devices never turn on by microvolts of solver
+       noise. At ff_hot such a cell read 1 correctly in the all-1 pattern (+0.115 mV), so it failed only one
+       of four reads, and at tt its differentials were exactly zero.
+     - serious
+     - A read counts only at 50 mV or more in the sense of the written bit (``SENSE_V`` in
+       ``buds/pattern.py``).
+     - ``tests/test_pattern.py``: ``test_sense_threshold`` (49.9 and 50.1 mV) and
+       ``test_dead_cell_fails_every_pattern`` (one cell with the reviewer's differentials fails all four
+       patterns). The pattern row at every corner.
+   * - b1
+     - The off precharge pfet leaks 614 nA into a bitline held at 0.3 V at ff_hot, 4.7 mV/ns on 130 fF, and
+       a 4 um pair would leak 1.66 uA.
+     - minor
+     - The pair stays narrow. The leakage is part of the drawn column, so calibration sees it.
+     - The rcrt bench prints the bitline levels at the start and the end of the stress. Not written yet.
+   * - b2
+     - rcrt_column brings the pulse input out as a port, so a bench could drive the test pulse from a source.
+     - minor
+     - The port gives way to TRIG, T0 and T1 once the one-shot is placed inside. No detection figure is taken
+       with the pulse driven by a source.
+     - The oneshot issue and the rcrt bench. Not written yet.
+
+Cases that held: the NOR gate's widening tracked the cell's read current over the corners, input edges of 30 to
+100 ps change the width by 16 ps or less, the netlists repeat their instances and carry no ideal element, a 1.5 ns
+read wordline disturbs no cell at sf_hot or fs_cold, a cell with Q tied to VDD is caught by the pattern test, and
+the pattern bench takes 13 to 14 s of CPU and 223 MB a corner at schematic level.

@@ -12,14 +12,14 @@ L 4 -60 60 60 60 {}
 L 4 -60 -60 -60 60 {}
 L 4 60 -60 60 60 {}
 L 4 -80 -40 -60 -40 {}
-B 5 -82.5 -42.5 -77.5 -37.5 {name=A dir=in}
-T {A} -55 -47 0 0 0.2 0.2 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=RWLIN dir=in}
+T {RWLIN} -55 -47 0 0 0.2 0.2 {}
 L 4 -80 0 -60 0 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=B dir=in}
-T {B} -55 -7 0 0 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=PULSEB dir=in}
+T {PULSEB} -55 -7 0 0 0.2 0.2 {}
 L 4 80 -40 60 -40 {}
-B 5 77.5 -42.5 82.5 -37.5 {name=X dir=out}
-T {X} 5 -47 0 0 0.2 0.2 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=RWL dir=out}
+T {RWL} 5 -47 0 0 0.2 0.2 {}
 L 4 0 -80 0 -60 {}
 B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
 T {VDD} 5 -55 0 0 0.2 0.2 {}

@@ -1,0 +1,97 @@
+"""The RCRT column: eight column cells, the ratio group above them, its wordline drivers and the bitline precharge."""
+
+import sys
+
+import klayout.db as db
+
+from buds import blocks
+from buds.layout import precharge, ratio8, rules, rwl_driver, tiling
+from buds.layout import primitives as prim
+from buds.layout.primitives import um
+from buds.layout.rules import RuleError
+
+TOP = "rcrt_column"
+PORTS = blocks.ports(TOP)
+
+
+def labelled(cell, name):
+    """(layer, position) of the label name in cell."""
+    for metal in ("li", "met1", "met2"):
+        for shape in cell.shapes(prim.layer_index(cell.layout(), f"{metal}.label")).each(db.Shapes.STexts):
+            if shape.text.string == name:
+                return metal, db.Point(shape.text.x, shape.text.y)
+    raise RuleError(f"{cell.name} has no label {name}")
+
+
+def draw(chosen, layout=None):
+    """Draw rcrt_column and the cells it places into layout (a new one when None); return (layout, top)."""
+    if layout is None:
+        layout = db.Layout()
+        layout.dbu = rules.DBU_UM
+    cell = tiling.bitcell_in(layout, chosen)
+    footprint = tiling.footprint(cell)
+    layout, ratio = ratio8.draw(chosen, layout)
+    layout, driver = rwl_driver.draw(layout, chosen=chosen)
+    layout, pair = precharge.draw(layout, chosen=chosen)
+    width, height = footprint.width, footprint.height
+    top = layout.create_cell(TOP)
+
+    # COLUMN CELLS AND RATIO GROUP
+    placed = tiling.grid(footprint, blocks.ROWS)
+    tiling.place(top, cell, placed)
+    ratio_origin = db.Trans(db.Vector(0, blocks.ROWS * height))
+    top.insert(db.CellInstArray(ratio.cell_index(), ratio_origin))
+
+    # RATIO WORDLINE DRIVERS
+    driver_box = driver.bbox()
+    if driver_box.height() != height or driver_box.bottom != 0:
+        raise RuleError(f"rwl_driver is {um(driver_box.height()):.3f} um high, the bitcell {um(height):.3f} um")
+    drivers = []
+    for index in range(blocks.ROWS):
+        row = blocks.ROWS + index
+        if row % 2:
+            trans = db.Trans(db.Trans.M0, db.Vector(width - driver_box.left, (row + 1) * height))
+        else:
+            trans = db.Trans(db.Trans.R0, db.Vector(width - driver_box.left, row * height))
+        top.insert(db.CellInstArray(driver.cell_index(), trans))
+        drivers.append(trans)
+
+    # PRECHARGE
+    pair_box = pair.bbox()
+    if pair_box.left != 0 or pair_box.width() != width:
+        raise RuleError(f"the precharge pair spans x {um(pair_box.left):.3f}..{um(pair_box.right):.3f} um, "
+                        f"the bitcell 0..{um(width):.3f} um")
+    pair_trans = db.Trans(db.Vector(0, -pair_box.top))
+    top.insert(db.CellInstArray(pair.cell_index(), pair_trans))
+
+    # SUPPLY STRAPS
+    pair_supply = tiling.port_shapes(pair, "met1")
+    extra = {name: [pair_trans * pair_supply[name]] for name in tiling.SUPPLIES if name in pair_supply}
+    tiling.strap(top, footprint, cell, placed, extra=extra)
+
+    # PORTS
+    for name in tiling.BITLINES:
+        line = tiling.column_line(footprint, placed, 0, name)
+        prim.label(top, "met2.label", name, line.center().x, line.center().y)
+    for row in range(blocks.ROWS):
+        rail = tiling.row_rail(footprint, placed, row)
+        prim.label(top, "met1.label", f"WL{row}", rail.center().x, rail.center().y)
+    for index, trans in enumerate(drivers):
+        metal, point = labelled(driver, "RWLIN")
+        point = trans * point
+        prim.label(top, f"{metal}.label", f"RWLIN{index}", point.x, point.y)
+    metal, point = labelled(driver, "PULSEB")
+    point = drivers[0] * point
+    prim.label(top, f"{metal}.label", "PULSEB", point.x, point.y)
+    metal, point = labelled(pair, "PREB")
+    point = pair_trans * point
+    prim.label(top, f"{metal}.label", "PREB", point.x, point.y)
+    return layout, top
+
+
+def main(argv=sys.argv[1:]):
+    return tiling.write_block(TOP, draw, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
