@@ -6,6 +6,9 @@ L >= 0.35 um). The test is the read current ratio technique of "Weak Cell Detect
 Programmable Detection Technique" (Section V), in which eight cells of a column hold k zeros and set the level of
 the floating bitlines that are then applied to the cell under test.
 
+The blocks that sign-off judges are the bitcell (`doc/bitcell.md`), the 8-cell ratio group `ratio8`, the 8x8 array
+`array8x8`, the RCRT column `rcrt_column` and its ratio wordline driver `rwl_driver` (`doc/arrays.md`).
+
 The sizes are kept in `design/sizing.toml`, which the sizing search writes (`doc/search.md`). The schematics are
 drawn in xschem, the layouts are drawn by our own klayout.db scripts under the logic rules, and the benches are
 ngspice decks. Every block is judged by `signoff` after extraction at the five corners of the specification
@@ -33,15 +36,15 @@ Only a last line of SIGNOFF PASS is signed off. What is not met or not built yet
 which CI prints.
 
 CI (`.ci/run`) builds every netlist and layout from source, runs `make test` and `signoff run` whole, and fails when
-either fails. It does not run the sizing search. On a clean clone with an empty HOME and 2 cores it took 2 minutes
-at commit 4c0d092, 88 seconds of it in the spec check of `signoff run`.
+either fails. It does not run the sizing search. On a clean clone with an empty HOME and 2 cores it took 1 minute
+53 seconds at commit 323abee, 83 seconds of it in the spec check of `signoff run`.
 
 ## Tools
 
 | tool | use |
 | --- | --- |
 | ngspice | every simulation |
-| xschem | schematics and their netlists, with the kit's xschemrc |
+| xschem | schematics and their netlists, with `xschem/xschemrc` (the kit's set-up and the project's symbols) |
 | KLayout (Python module `klayout`) | layout scripts and pictures |
 | Magic, netgen | DRC, LVS and extraction, through `signoff` |
 | Python 3.11 with numpy, scipy, tqdm, matplotlib, klayout and pytest | the package and its tests, declared in `pyproject.toml` |
