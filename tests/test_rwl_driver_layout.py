@@ -9,6 +9,7 @@ from buds import blocks, sizing
 from buds.layout import bitcell, rowcell, rwl_driver
 from buds.layout import primitives as prim
 from buds.layout.rules import RuleError, nm
+from layout_shapes import changed, labelled_shape, labels, shapes
 
 
 @pytest.fixture(scope="module")
@@ -32,31 +33,8 @@ def driver(drawing):
     return drawing[1]
 
 
-def shapes(cell, layer_name):
-    return [shape.box for shape in cell.shapes(prim.layer_index(cell.layout(), layer_name)).each()
-            if not shape.is_text()]
-
-
 def region(cell, layer_name):
     return db.Region(cell.begin_shapes_rec(prim.layer_index(cell.layout(), layer_name))).merged()
-
-
-def labels(cell, layer_name):
-    return {shape.text.string: db.Point(shape.text.x, shape.text.y)
-            for shape in cell.shapes(prim.layer_index(cell.layout(), layer_name)).each() if shape.is_text()}
-
-
-def labelled_shape(cell, metal, name):
-    point = labels(cell, f"{metal}.label")[name]
-    boxes = [box for box in shapes(cell, metal) if box.contains(point)]
-    assert boxes, f"{name} label lies on no {metal}"
-    return boxes
-
-
-def changed(devices, name, **fields):
-    devices = dict(devices)
-    devices[name] = dataclasses.replace(devices[name], **fields)
-    return devices
 
 
 def resized(kind, w_um):

@@ -2,11 +2,8 @@
 
 import sys
 
-import klayout.db as db
-
 from buds import blocks
-from buds.layout import rules, tiling
-from buds.layout import primitives as prim
+from buds.layout import command, tiling
 
 TOP = "array8x8"
 PORTS = blocks.ports(TOP)
@@ -14,11 +11,7 @@ PORTS = blocks.ports(TOP)
 
 def draw(chosen, layout=None):
     """Draw array8x8 and the bitcell it places into layout (a new one when None); return (layout, top)."""
-    if layout is None:
-        layout = db.Layout()
-        layout.dbu = rules.DBU_UM
-    cell = tiling.bitcell_in(layout, chosen)
-    footprint = tiling.footprint(cell)
+    layout, cell, footprint = tiling.start(chosen, layout)
     top = layout.create_cell(TOP)
 
     placed = tiling.grid(footprint, blocks.ROWS, blocks.COLUMNS, mirror_columns=True)
@@ -26,18 +19,13 @@ def draw(chosen, layout=None):
     tiling.strap(top, footprint, cell, placed)
 
     # PORTS
-    for column in range(blocks.COLUMNS):
-        for name in tiling.BITLINES:
-            line = tiling.column_line(footprint, placed, column, name)
-            prim.label(top, "met2.label", f"{name}{column}", line.center().x, line.center().y)
-    for row in range(blocks.ROWS):
-        rail = tiling.row_rail(footprint, placed, row)
-        prim.label(top, "met1.label", f"WL{row}", rail.center().x, rail.center().y)
+    tiling.label_lines(top, footprint, placed, blocks.COLUMNS, suffix=str)
+    tiling.label_wordlines(top, footprint, placed, blocks.ROWS, "WL")
     return layout, top
 
 
 def main(argv=sys.argv[1:]):
-    return tiling.write_block(TOP, draw, argv)
+    return command.write(TOP, draw, argv)
 
 
 if __name__ == "__main__":

@@ -1,14 +1,12 @@
 """The bitline precharge pair, one bitcell wide, placed under the bottom edge of an unmirrored bitcell."""
 
-import argparse
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
 from buds import blocks, sizing
-from buds.layout import bitcell
+from buds.layout import bitcell, command
 from buds.layout import primitives as prim
 from buds.layout import rules
 from buds.layout.primitives import Terminal, rect, um
@@ -259,17 +257,7 @@ def check_top_edge(name, box, spans):
 
 
 def main(argv=sys.argv[1:]):
-    parser = argparse.ArgumentParser(prog="python3 -m buds.layout.precharge")
-    parser.add_argument("gds", type=Path)
-    parser.add_argument("--sizing", type=Path, default=sizing.SIZING, help="bitcell sizing, for the cell frame")
-    args = parser.parse_args(argv)
-    layout, cell = draw(chosen=sizing.load(args.sizing))
-    args.gds.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(args.gds))
-    box = cell.bbox()
-    print(f"{args.gds}: {TOP} {um(box.width()):.3f} x {um(box.height()):.3f} um = "
-          f"{um(box.width()) * um(box.height()):.3f} um2")
-    return 0
+    return command.write(TOP, lambda chosen: draw(chosen=chosen), argv)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 from buds import blocks
-from buds.layout import precharge, ratio8, rules, rwl_driver, tiling
+from buds.layout import command, precharge, ratio8, rwl_driver, tiling
 from buds.layout import primitives as prim
 from buds.layout.primitives import um
 from buds.layout.rules import RuleError
@@ -25,11 +25,7 @@ def labelled(cell, name):
 
 def draw(chosen, layout=None):
     """Draw rcrt_column and the cells it places into layout (a new one when None); return (layout, top)."""
-    if layout is None:
-        layout = db.Layout()
-        layout.dbu = rules.DBU_UM
-    cell = tiling.bitcell_in(layout, chosen)
-    footprint = tiling.footprint(cell)
+    layout, cell, footprint = tiling.start(chosen, layout)
     layout, ratio = ratio8.draw(chosen, layout)
     layout, driver = rwl_driver.draw(layout, chosen=chosen)
     layout, pair = precharge.draw(layout, chosen=chosen)
@@ -70,12 +66,8 @@ def draw(chosen, layout=None):
     tiling.strap(top, footprint, cell, placed, extra=extra)
 
     # PORTS
-    for name in tiling.BITLINES:
-        line = tiling.column_line(footprint, placed, 0, name)
-        prim.label(top, "met2.label", name, line.center().x, line.center().y)
-    for row in range(blocks.ROWS):
-        rail = tiling.row_rail(footprint, placed, row)
-        prim.label(top, "met1.label", f"WL{row}", rail.center().x, rail.center().y)
+    tiling.label_lines(top, footprint, placed)
+    tiling.label_wordlines(top, footprint, placed, blocks.ROWS, "WL")
     for index, trans in enumerate(drivers):
         metal, point = labelled(driver, "RWLIN")
         point = trans * point
@@ -90,7 +82,7 @@ def draw(chosen, layout=None):
 
 
 def main(argv=sys.argv[1:]):
-    return tiling.write_block(TOP, draw, argv)
+    return command.write(TOP, draw, argv)
 
 
 if __name__ == "__main__":

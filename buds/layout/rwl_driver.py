@@ -1,12 +1,10 @@
-import argparse
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
-from buds import blocks, sizing
-from buds.layout import bitcell, rowcell
+from buds import blocks
+from buds.layout import bitcell, command, rowcell
 from buds.layout import primitives as prim
 from buds.layout import rules
 from buds.layout.primitives import rect, um
@@ -434,17 +432,7 @@ def draw(layout=None, devices=None, chosen=None):
 
 
 def main(argv=sys.argv[1:]):
-    parser = argparse.ArgumentParser(prog="python3 -m buds.layout.rwl_driver")
-    parser.add_argument("gds", type=Path)
-    parser.add_argument("--sizing", type=Path, default=sizing.SIZING, help="bitcell sizing, for the cell frame")
-    args = parser.parse_args(argv)
-    layout, cell = draw(chosen=sizing.load(args.sizing))
-    args.gds.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(args.gds))
-    box = cell.bbox()
-    print(f"{args.gds}: {TOP} {um(box.width()):.3f} x {um(box.height()):.3f} um = "
-          f"{um(box.width()) * um(box.height()):.3f} um2")
-    return 0
+    return command.write(TOP, lambda chosen: draw(chosen=chosen), argv)
 
 
 if __name__ == "__main__":

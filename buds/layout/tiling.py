@@ -1,15 +1,12 @@
 """Placement of bitcell rows and columns, and the met2 straps that join their supply rails."""
 
-import argparse
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
-from buds import sizing
-from buds.layout import bitcell
+from buds.layout import bitcell, rules
 from buds.layout import primitives as prim
-from buds.layout.primitives import rect, snap, um
+from buds.layout.primitives import rect, snap
 from buds.layout.rules import RuleError, nm
 
 RAILS = ("VSS", "WL", "VDD")
@@ -40,6 +37,15 @@ class Straps:
     lines: dict      # met2 strap of each supply
     rails: dict      # merged met1 rail pieces of each supply, as placed
     vias: dict       # via cuts of each supply, one list per rail piece
+
+
+def start(chosen, layout=None):
+    """(layout, bitcell, its footprint): a new layout when None, with the bitcell drawn into it once."""
+    if layout is None:
+        layout = db.Layout()
+        layout.dbu = rules.DBU_UM
+    cell = bitcell_in(layout, chosen)
+    return layout, cell, footprint(cell)
 
 
 def bitcell_in(layout, chosen):
@@ -130,6 +136,21 @@ def column_line(footprint, placed, column, name):
     return sum(boxes[1:], boxes[0])
 
 
+def label_lines(top, footprint, placed, columns=1, suffix=lambda column: ""):
+    """Label each column's bitlines on met2, named BL and BLB with the column's suffix."""
+    for column in range(columns):
+        for name in BITLINES:
+            line = column_line(footprint, placed, column, name)
+            prim.label(top, "met2.label", f"{name}{suffix(column)}", line.center().x, line.center().y)
+
+
+def label_wordlines(top, footprint, placed, rows, prefix):
+    """Label each row's wordline rail on met1 as prefix and the row number."""
+    for row in range(rows):
+        rail = row_rail(footprint, placed, row)
+        prim.label(top, "met1.label", f"{prefix}{row}", rail.center().x, rail.center().y)
+
+
 def rail_pieces(footprint, placed, name):
     """The rails of one net as the placed cells join them: rows that share an edge share one piece."""
     region = db.Region()
@@ -172,19 +193,3 @@ def strap(top, footprint, cell, placed, extra=None):
         prim.label(top, "met2.label", name, line.center().x, line.center().y)
     return Straps(lines, pieces, vias)
 
-
-# COMMAND
-
-def write_block(name, draw, argv):
-    """The command of a block's layout script: draw the block for a sizing and write its GDS."""
-    parser = argparse.ArgumentParser(prog=f"python3 -m buds.layout.{name}")
-    parser.add_argument("gds", type=Path)
-    parser.add_argument("--sizing", type=Path, default=sizing.SIZING)
-    args = parser.parse_args(argv)
-    layout, top = draw(sizing.load(args.sizing))
-    args.gds.parent.mkdir(parents=True, exist_ok=True)
-    top.write(str(args.gds))
-    box = top.bbox()
-    print(f"{args.gds}: {name} {um(box.width()):.3f} x {um(box.height()):.3f} um = "
-          f"{um(box.width()) * um(box.height()):.3f} um2")
-    return 0
