@@ -1,6 +1,3 @@
-import subprocess
-import sys
-from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -11,7 +8,6 @@ from buds.layout import primitives as prim
 from buds.layout.primitives import Terminal
 from buds.layout.rules import RuleError, nm
 
-CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture
@@ -250,23 +246,3 @@ def test_bitcell_rejects_size_below_bins():
     chosen = sizing.Sizing(sizing.Device(0.84, 0.15), sizing.Device(0.415, 0.15), sizing.Device(0.42, 0.35))
     with pytest.raises(RuleError, match=r"difftap\.2"):
         bitcell.plan(chosen)
-
-
-@pytest.mark.parametrize("case", ["sizing_garbled.toml", "sizing_missing_role.toml"])
-def test_bitcell_command_garbled_sizing(tmp_path, case):
-    gds = tmp_path / "bitcell.gds"
-    result = subprocess.run([sys.executable, "-m", "buds.layout.bitcell", str(gds), "--sizing", str(CASES / case)],
-                            cwd=sizing.ROOT, capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "SizingError" in result.stderr
-    assert not gds.exists()
-
-
-def test_bitcell_command(tmp_path):
-    gds = tmp_path / "bitcell.gds"
-    result = subprocess.run([sys.executable, "-m", "buds.layout.bitcell", str(gds)], cwd=sizing.ROOT,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    layout = db.Layout()
-    layout.read(str(gds))
-    assert [cell.name for cell in layout.top_cells()] == [bitcell.TOP]

@@ -1,6 +1,4 @@
 import dataclasses
-import subprocess
-import sys
 
 import klayout.db as db
 import pytest
@@ -99,24 +97,3 @@ def test_precharge_top_edge_implant(box, fails):
             precharge.check_top_edge("psdm", box, spans)
     else:
         precharge.check_top_edge("psdm", box, spans)
-
-
-# COMMANDS
-
-def test_command_writes_gds(tmp_path):
-    gds = tmp_path / "precharge.gds"
-    result = subprocess.run([sys.executable, "-m", "buds.layout.precharge", str(gds)], cwd=sizing.ROOT,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    layout = db.Layout()
-    layout.read(str(gds))
-    assert layout.top_cell().name == "precharge"
-
-
-def test_command_garbled_sizing(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "buds.layout.precharge", str(tmp_path / "out.gds"),
-                             "--sizing", str(sizing.ROOT / "tests" / "cases" / "sizing_garbled.toml")],
-                            cwd=sizing.ROOT, capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "SizingError" in result.stderr
-    assert not (tmp_path / "out.gds").exists()

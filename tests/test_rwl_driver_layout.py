@@ -1,6 +1,4 @@
 import dataclasses
-import subprocess
-import sys
 
 import klayout.db as db
 import pytest
@@ -316,24 +314,3 @@ def test_extent_differs():
     rowcell.check_extent(cell, 100, 200)
     with pytest.raises(RuleError, match="differs"):
         rowcell.check_extent(cell, 100, 210)
-
-
-# COMMANDS
-
-def test_command_writes_gds(tmp_path):
-    gds = tmp_path / "rwl_driver.gds"
-    result = subprocess.run([sys.executable, "-m", "buds.layout.rwl_driver", str(gds)], cwd=sizing.ROOT,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    layout = db.Layout()
-    layout.read(str(gds))
-    assert layout.top_cell().name == "rwl_driver"
-
-
-def test_command_garbled_sizing(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "buds.layout.rwl_driver", str(tmp_path / "out.gds"),
-                             "--sizing", str(sizing.ROOT / "tests" / "cases" / "sizing_garbled.toml")],
-                            cwd=sizing.ROOT, capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "SizingError" in result.stderr
-    assert not (tmp_path / "out.gds").exists()

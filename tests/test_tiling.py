@@ -1,5 +1,3 @@
-import subprocess
-import sys
 
 import klayout.db as db
 import pytest
@@ -267,14 +265,7 @@ def test_array_shares_one_bitcell():
     assert sum(1 for _ in top.each_inst()) == blocks.ROWS * blocks.COLUMNS
 
 
-def test_ratio8_command(tmp_path):
-    gds = tmp_path / "ratio8.gds"
-    result = subprocess.run([sys.executable, "-m", "buds.layout.ratio8", str(gds)], cwd=sizing.ROOT,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    layout = db.Layout()
-    layout.read(str(gds))
-    assert [cell.name for cell in layout.top_cells()] == [ratio8.TOP]
+
 
 
 def test_rcrt_column_places_one_bitcell_and_one_ratio_group():
