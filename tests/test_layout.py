@@ -1,4 +1,3 @@
-
 import klayout.db as db
 import pytest
 
@@ -7,7 +6,6 @@ from buds.layout import bitcell, rules
 from buds.layout import primitives as prim
 from buds.layout.primitives import Terminal
 from buds.layout.rules import RuleError, nm
-
 
 
 @pytest.fixture
