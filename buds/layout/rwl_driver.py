@@ -1,3 +1,5 @@
+"""The ratio wordline driver: RWL = RWLIN or PULSE as one NAND2 of the inverted inputs, one bitcell high."""
+
 import sys
 from dataclasses import dataclass
 
