@@ -1,7 +1,7 @@
 PYTHON ?= python3
 XSCHEMRC ?= xschem/xschemrc
 CONFIG = signoff/sram6t.toml
-CELLS = bitcell rwl_driver ratio8 array8x8 rcrt_column
+CELLS = bitcell rwl_driver oneshot ratio8 array8x8 rcrt_column
 DRAWN = $(filter-out bitcell,$(CELLS))
 SEARCH_EVALUATIONS ?= 300
 SEARCH_SEED ?= 1
@@ -45,12 +45,14 @@ xschem/bitcell.sch: design/sizing.toml
 	touch $@
 
 # The block schematics and their symbols are written by buds.drawing from buds/blocks.py and committed.
-$(DRAWN:%=xschem/%.sch) xschem/ratio8.sym xschem/rwl_driver.sym &: buds/drawing.py buds/blocks.py
+SYMBOLS = xschem/ratio8.sym xschem/rwl_driver.sym xschem/oneshot.sym
+$(DRAWN:%=xschem/%.sch) $(SYMBOLS) &: buds/drawing.py buds/blocks.py
 	$(PYTHON) -m buds.drawing xschem
-	touch $(DRAWN:%=xschem/%.sch) xschem/ratio8.sym xschem/rwl_driver.sym
+	touch $(DRAWN:%=xschem/%.sch) $(SYMBOLS)
 
 build/netlist/ratio8.spice build/netlist/array8x8.spice: xschem/bitcell.sch xschem/bitcell.sym
-build/netlist/rcrt_column.spice: xschem/bitcell.sch xschem/ratio8.sch xschem/ratio8.sym xschem/rwl_driver.sch xschem/rwl_driver.sym
+build/netlist/rcrt_column.spice: xschem/bitcell.sch xschem/ratio8.sch xschem/ratio8.sym xschem/rwl_driver.sch xschem/rwl_driver.sym \
+	xschem/oneshot.sch xschem/oneshot.sym
 
 # xschem can exit 0 without writing a netlist, so the file is checked afterwards.
 build/netlist/%.spice: xschem/%.sch
@@ -69,6 +71,7 @@ build/gds/%.gds: design/sizing.toml buds/blocks.py $(wildcard buds/layout/*.py)
 
 # Picture sizes in pixels, width and height, for the tall and wide blocks
 PICTURE_rwl_driver = --width 600 --height 420
+PICTURE_oneshot = --width 560 --height 1540
 PICTURE_ratio8 = --width 200 --height 1000
 PICTURE_array8x8 = --width 640 --height 540
 PICTURE_rcrt_column = --width 220 --height 1200

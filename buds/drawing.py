@@ -113,6 +113,15 @@ def rwl_driver():
     return sheet.render()
 
 
+def oneshot():
+    sheet = Sheet()
+    sheet.ports(blocks.ports("oneshot"), inputs=("TRIG", "T0", "T1"), outputs=("PULSEB",))
+    for index, (name, device) in enumerate(blocks.ONESHOT.items()):
+        sheet.device(name, device, 200 * (index % 8), 200 * (index // 8))
+    sheet.text(NOTE, -400, -100)
+    return sheet.render()
+
+
 def ratio8():
     sheet = Sheet()
     sheet.ports(blocks.ports("ratio8"), inputs=tuple(f"RWL{row}" for row in range(ROWS)))
@@ -137,7 +146,7 @@ def rcrt_column():
     sheet = Sheet()
     sheet.ports(blocks.ports("rcrt_column"),
                 inputs=tuple(f"WL{row}" for row in range(ROWS)) + tuple(f"RWLIN{row}" for row in range(ROWS))
-                + ("PULSEB", "PREB"))
+                + ("TRIG", "T0", "T1", "PREB"))
     ratio_ports = blocks.ports("ratio8")
     sheet.block("ratio8", "xratio", 0, -2200, ratio_ports,
                 ["BL", "BLB"] + [f"RWL{row}" for row in range(ROWS)] + ["VDD", "VSS"])
@@ -145,6 +154,7 @@ def rcrt_column():
         sheet.bitcell(f"xcell{row}", 0, -200 * row, ("BL", "BLB", f"WL{row}", "VDD", "VSS"))
         sheet.block("rwl_driver", f"xdriver{row}", 400, -1600 - 200 * row, blocks.ports("rwl_driver"),
                     [f"RWLIN{row}", "PULSEB", f"RWL{row}", "VDD", "VSS"])
+    sheet.block("oneshot", "xoneshot", 800, -1600, blocks.ports("oneshot"), ["TRIG", "T0", "T1", "PULSEB", "VDD", "VSS"])
     for index, (name, device) in enumerate(blocks.PRECHARGE.items()):
         sheet.device(name, device, 200 * index, 300)
     sheet.text(NOTE, -400, -100)
@@ -155,6 +165,8 @@ def files():
     return {
         "rwl_driver.sch": rwl_driver(),
         "rwl_driver.sym": symbol(blocks.ports("rwl_driver"), inputs=("RWLIN", "PULSEB"), outputs=("RWL",)),
+        "oneshot.sch": oneshot(),
+        "oneshot.sym": symbol(blocks.ports("oneshot"), inputs=("TRIG", "T0", "T1"), outputs=("PULSEB",)),
         "ratio8.sch": ratio8(),
         "ratio8.sym": symbol(blocks.ports("ratio8"), inputs=tuple(f"RWL{row}" for row in range(ROWS))),
         "array8x8.sch": array8x8(),

@@ -12,7 +12,7 @@ import pytest
 from buds import blocks, drawing, sizing
 from buds.layout import rules
 
-DRAWN = ("rwl_driver", "ratio8", "array8x8", "rcrt_column")
+DRAWN = ("rwl_driver", "oneshot", "ratio8", "array8x8", "rcrt_column")
 LABEL_LAYERS = ("li.label", "met1.label", "met2.label")
 
 

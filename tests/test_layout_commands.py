@@ -7,7 +7,7 @@ import pytest
 from buds import sizing
 
 CASES = sizing.ROOT / "tests" / "cases"
-COMMANDS = ("bitcell", "rwl_driver", "precharge", "ratio8", "array8x8", "rcrt_column")
+COMMANDS = ("bitcell", "rwl_driver", "oneshot", "precharge", "ratio8", "array8x8", "rcrt_column")
 
 
 @pytest.mark.parametrize("name", COMMANDS)

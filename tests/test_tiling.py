@@ -271,7 +271,7 @@ def test_array_shares_one_bitcell():
 def test_rcrt_column_places_one_bitcell_and_one_ratio_group():
     layout, top = rcrt_column.draw(sizing.load())
     names = sorted(layout.cell(index).name for index in top.called_cells())
-    assert names == ["bitcell", "precharge", "ratio8", "rwl_driver"]
+    assert names == ["bitcell", "oneshot", "precharge", "ratio8", "rwl_driver"]
 
 
 def test_rcrt_column_drivers_follow_the_ratio_rows():

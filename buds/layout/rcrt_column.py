@@ -1,11 +1,12 @@
-"""The RCRT column: eight column cells, the ratio group above them, its wordline drivers and the bitline precharge."""
+"""The RCRT column: eight column cells, the ratio group above them, its wordline drivers, the test one-shot and the
+bitline precharge."""
 
 import sys
 
 import klayout.db as db
 
 from buds import blocks
-from buds.layout import command, precharge, ratio8, rwl_driver, tiling
+from buds.layout import command, oneshot, precharge, ratio8, rwl_driver, tiling
 from buds.layout import primitives as prim
 from buds.layout.primitives import um
 from buds.layout.rules import RuleError
@@ -29,6 +30,7 @@ def draw(chosen, layout=None):
     layout, ratio = ratio8.draw(chosen, layout)
     layout, driver = rwl_driver.draw(layout, chosen=chosen)
     layout, pair = precharge.draw(layout, chosen=chosen)
+    layout, shot = oneshot.draw(layout, chosen=chosen)
     width, height = footprint.width, footprint.height
     top = layout.create_cell(TOP)
 
@@ -52,6 +54,16 @@ def draw(chosen, layout=None):
         top.insert(db.CellInstArray(driver.cell_index(), trans))
         drivers.append(trans)
 
+    # TEST ONE-SHOT
+    # It continues the column cells' rows to the right, and its PULSEB line runs on into the drivers' by abutment.
+    shot_box = shot.bbox()
+    if (shot_box.left, shot_box.bottom, shot_box.top) != (0, 0, blocks.ROWS * height):
+        raise RuleError(f"the one-shot spans {shot_box}, not the {blocks.ROWS} column rows")
+    shot_trans = db.Trans(db.Vector(width, 0))
+    top.insert(db.CellInstArray(shot.cell_index(), shot_trans))
+    pulse_joint(shot_trans * tiling.port_shapes(shot, "met2")["PULSEB"],
+                drivers[0] * tiling.port_shapes(driver, "met2")["PULSEB"])
+
     # PRECHARGE
     pair_box = pair.bbox()
     if pair_box.left != 0 or pair_box.width() != width:
@@ -72,13 +84,20 @@ def draw(chosen, layout=None):
         metal, point = labelled(driver, "RWLIN")
         point = trans * point
         prim.label(top, f"{metal}.label", f"RWLIN{index}", point.x, point.y)
-    metal, point = labelled(driver, "PULSEB")
-    point = drivers[0] * point
-    prim.label(top, f"{metal}.label", "PULSEB", point.x, point.y)
+    for name in ("TRIG", "T0", "T1"):
+        metal, point = labelled(shot, name)
+        point = shot_trans * point
+        prim.label(top, f"{metal}.label", name, point.x, point.y)
     metal, point = labelled(pair, "PREB")
     point = pair_trans * point
     prim.label(top, f"{metal}.label", "PREB", point.x, point.y)
     return layout, top
+
+
+def pulse_joint(shot_line, driver_line):
+    """RuleError unless the one-shot's PULSEB line meets the first driver's end to end and exactly as wide."""
+    if (shot_line.left, shot_line.right) != (driver_line.left, driver_line.right) or shot_line.top != driver_line.bottom:
+        raise RuleError(f"the one-shot's PULSEB line {shot_line} does not meet the drivers' {driver_line} end to end")
 
 
 def main(argv=sys.argv[1:]):

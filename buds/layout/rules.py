@@ -21,6 +21,9 @@ LAYERS = {
     "met2": (69, 20),
     "met2.label": (69, 5),
     "met2.pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3.label": (70, 5),
 }
 
 # Values in um, keyed by the names of the kit's periphery rule tables.
@@ -99,6 +102,16 @@ RULES = {
     "m2.4": 0.055,         # via enclosure
     "m2.5": 0.085,         # via enclosure on two opposite sides
     "m2.6": 0.0676,        # area, um2
+    # VIA2
+    "via2.1a": 0.20,       # size
+    "via2.2": 0.20,        # spacing
+    "via2.4": 0.04,        # met2 enclosure
+    "via2.4a": 0.085,      # met2 enclosure on two opposite sides
+    # MET3
+    "m3.1": 0.30,          # width
+    "m3.2": 0.30,          # spacing
+    "m3.4": 0.065,         # via2 enclosure
+    "m3.6": 0.24,          # area, um2
 }
 
 GRID_UM = 0.005
