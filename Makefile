@@ -71,10 +71,10 @@ build/gds/%.gds: design/sizing.toml buds/blocks.py $(wildcard buds/layout/*.py)
 
 # Picture sizes in pixels, width and height, for the tall and wide blocks
 PICTURE_rwl_driver = --width 600 --height 420
-PICTURE_oneshot = --width 560 --height 1540
+PICTURE_oneshot = --width 560 --height 1140
 PICTURE_ratio8 = --width 200 --height 1000
 PICTURE_array8x8 = --width 640 --height 540
-PICTURE_rcrt_column = --width 220 --height 1200
+PICTURE_rcrt_column = --width 360 --height 1100
 
 doc/%.png: build/gds/%.gds buds/layout/picture.py
 	$(PYTHON) -m buds.layout.picture $< $@ $(PICTURE_$*)

@@ -277,8 +277,9 @@ blocks were signed off, with schematic-level runs of the committed sizing.
        pulse arriving active low on PULSEB and its pull-down next to the output. A small inverter makes the
        inverted RWLIN, which is not timing critical. The column's port is PULSEB.
      - ``tests/test_rwl_driver.py``: a 200 ps pulse comes out within 50 ps at tt, ss_cold and ff_hot (193, 181
-       and 197 ps), and a 100 ps pulse crosses half the supply at ss_cold (53 ps). The pulse bench measured on
-       the ratio wordlines comes with the one-shot and is not written yet.
+       and 197 ps), and a 100 ps pulse crosses half the supply at ss_cold (53 ps).
+       ``tests/test_oneshot.py::test_rwl_width_in_the_column_follows_the_bench``: the RWL0 pulse of the column with
+       its one-shot is within 8% of the pulse bench's PULSEB width at tt.
    * - B2
      - The 1.0/0.35 precharge pair takes 9.6 ns at ss_cold to bring a 130 fF bitline from 0 V to within 10 mV
        of VDD, and there is no equalizer, so a short precharge leaves the two bitlines apart by more than a
@@ -309,9 +310,114 @@ blocks were signed off, with schematic-level runs of the committed sizing.
      - minor
      - The port gives way to TRIG, T0 and T1 once the one-shot is placed inside. No detection figure is taken
        with the pulse driven by a source.
-     - The oneshot issue and the rcrt bench. Not written yet.
+     - ``tests/test_blocks.py``: rcrt_column's ports are TRIG, T0 and T1 with no pulse port, in its schematic,
+       its layout and ``signoff/sram6t.toml``. The rcrt bench, not written yet, takes its pulse from them.
 
 Cases that held: the NOR gate's widening tracked the cell's read current over the corners, input edges of 30 to
 100 ps change the width by 16 ps or less, the netlists repeat their instances and carry no ideal element, a 1.5 ns
 read wordline disturbs no cell at sf_hot or fs_cold, a cell with Q tied to VDD is caught by the pattern test, and
 the pattern bench takes 13 to 14 s of CPU and 223 MB a corner at schematic level.
+
+Review of the one-shot
+----------------------
+
+The one-shot's first design was reviewed before it was drawn, by a reviewer who was given the request, the plan and
+the circuit. It had a chain of twelve skewed inverters with taps at stages 5, 7, 9 and 11, a two-level
+transmission-gate multiplexer, a NAND2 pulse former and a two-inverter driver, and its widths on the column at tt
+were 310, 381, 464 and 526 ps on RWL0. The reviewer ran schematic-level cases of that circuit on the column with the
+bitlines loaded to 128 rows. Two changes came of it. The taps are now four alike inverters after a two-stage chain,
+whose steps are set by nMOS capacitors, and both senses of each select come from local inverters. The cell's port is
+PULSEB, active low, because the column's drivers take the pulse active low (B1). O4 was found after the layout was
+extracted. The widths and levels quoted under the fixes of O1 to O3 and o1 to o2 are for the drawn circuit on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - Counting PULSEB's crossings of half the running supply over the whole run failed a working one-shot. While
+       the supply ramps no device conducts, so every node sits near a fixed share of VDD, and PULSEB first rises
+       above V(VDD)/2 at 0.41 V of supply at tt and 0.64 V at ss_cold on a 1 us ramp. The count came out at 9 or
+       10 crossings for four good pulses, depending on the corner and on the load.
+     - serious
+     - ``buds/pulse.py`` counts crossings of half the corner's supply, a fixed level. PULSEB starts at 0 with the
+       supply, so its first rise is the output coming up and not the end of a pulse. If that rise comes only
+       after the supply is within 1% of its value, PULSEB sat low at a working supply, and the power-up counts as
+       a pulse. The bench ramps the supply in 100 ns.
+     - ``tests/test_pulse.py``: no pulse, one, two, five, a glitch 5 mV short of and 5 mV past half supply, a
+       late power-up rise just before and just after the supply is up, a run that starts high and an open pulse.
+       ``tests/test_oneshot.py::test_supply_ramp_at_ss_cold``: a 1 ns ramp gives a power-up pulse, a 10 ns ramp
+       none. The pulse_count row at every corner on extraction.
+   * - O2
+     - The tap steps were as large as a code step, so taps and codes landed on the same bitline levels (code 4 tap
+       1 at 0.620 V and code 5 tap 0 at 0.624 V at tt). Near the weak-cell flip level the largest gap between
+       settings was 76 mV at tt, 90 mV at ff_hot and 96 mV at sf_hot, wider than the 60 mV detection contrast.
+     - serious
+     - The taps step by 6 to 11% of the width instead of 22%. With code steps of 120 to 170 mV at the middle
+       codes, steps of about 7% put the settings most evenly between the codes. A span of 0.15 V each side of
+       the flip level at code 4, as the one-shot issue asked, needs steps of about 18%, which bring the taps onto
+       the levels of neighbouring codes, so the taps now span about 0.12 V at code 4 (0.654 to 0.534 V at tt). The largest gaps are 50 mV at tt,
+       40 at ss_cold, 57 at ff_hot, 45 at sf_hot and 38 at fs_cold.
+     - The tap_ratio row (neighbouring taps within 1.12 at every corner on extraction). The ladder run
+       ``python3 -m buds.oneshot``, whose figures are in ``doc/oneshot.md``, with ``largest_gap`` tested in
+       ``tests/test_oneshot.py``.
+   * - O3
+     - The chain's mismatch spreads the bitline level, and no margin covers it. At ss_cold, code 4, tap 3, 40
+       seeds on the column gave RWL0 807 ps with a sigma of 23.8 ps and BL 0.360 V with a sigma of 22.1 mV, of
+       which 16.4 mV follows the width. The sound samples of good_held carry this spread and the weak cell does
+       not.
+     - serious
+     - Not fixed in the circuit. The drawn one-shot spreads by 4.1% (sigma/mean of tap 3) at ss_cold on the
+       bench at schematic level, and neighbouring taps can swap in a sample (least step -18.9 ps over 40 seeds),
+       from ``signoff sim signoff/sram6t.toml pulse --schematic --corner ss_cold --samples 40``. The reviewer's
+       fourfold scaling of every device of the first design gave 1.4%, at four times the area. The spread must
+       enter the margin of the calibration, which runs the sound samples with the whole column's mismatch.
+     - The pulse_spread stretch row (sigma/mean of the tap 3 width over 40 samples at ss_cold, aim 3%). The
+       rcrt bench and the calibration, not written yet.
+   * - o1
+     - The skewed chain recovered slowly after TRIG fell, 3.0 to 5.9 ns, so a rising edge 2 to 4 ns after a
+       falling one gave no pulse or a short one at ss_cold.
+     - minor
+     - The new chain has two stages and the tap inverters pull up with 1.26 um, so the selected tap is back
+       within 3 ns at ss_cold. TRIG must stay low for 5 ns before a rising edge, and the bench gives it 10 ns.
+     - ``tests/test_oneshot.py``: at ss_cold a second edge after 5 ns low gives the full width within 1%, and
+       one after 1 ns low gives no full pulse.
+   * - o2
+     - The pulse bench loads PULSEB with the drivers' input devices only, and measures PULSEB. The RWL pulse
+       that the ratio cells see differs from it by up to 50 ps at fs_cold, so the bench's width and the rcrt
+       bench's t_pulse_ps would disagree for one setting.
+     - minor
+     - The bench stays as the issue gives it. ``doc/oneshot.md`` gives the RWL widths next to the bench's.
+     - ``tests/test_oneshot.py::test_rwl_width_in_the_column_follows_the_bench`` (taps 0 and 3 at tt within 8%).
+       The rcrt bench prints t_pulse_ps on RWL0, not written yet.
+   * - O4
+     - Found on the first layout, not by the reviewer. Extraction made every pulse longer than on the schematic,
+       by 34% at tt (tap 0 480 against 358 ps) and by 51% at ss_cold, whose corner also takes the high wire
+       capacitance. The wire on each net is 3 to 6 fF, as much as the gates on it. The two-level multiplexer
+       alone took 169 ps at tt, and its first half carried 5.5 fF of wire against 3.5 fF on the second, so tap 2
+       came out 15 ps shorter than tap 1 at ss_cold and tap_order failed. With the tap capacitors raised to mend
+       the order, the pulses ran to 900 to 1050 ps at ss_cold, a code step there moved the bitline by 200 mV, and
+       the largest gap near the flip level on the column with the extracted one-shot was 157 mV at ss_cold and
+       137 mV at sf_hot.
+     - serious
+     - Partly fixed. The tap capacitors were set again on the extracted cell (1.3, 5.4 and 7.7 um), which
+       restores the order with steps of 22 to 42 ps and ratios up to 1.111. The widths stay long (479 to 587 ps
+       at tt and 917 to 1054 ps at ss_cold), and the largest gaps near the flip level are 64, 157, 70, 137 and
+       88 mV at tt, ss_cold, ff_hot, sf_hot and fs_cold, at commit 98be6e8. A probe on the extracted netlist
+       with one transmission gate a tap and decoded enables took about 110 ps off the tt width, but that layout
+       did not close (its met2 lines did not fit in the multiplexer rows at any width up to 12.23 um). Larger
+       chain devices shortened the pulses by 9% but pushed the ratio at ff_hot to 1.139. Open for the
+       calibration, which must live with these gaps or take the single-level multiplexer.
+     - The pulse rows at every corner on extraction. The ladder run on the extracted one-shot,
+       ``python3 -m buds.oneshot --oneshot build/signoff/sram6t/netlists/oneshot.spice``, in ``doc/oneshot.md``.
+
+Cases that held: codes 2 to 6 upset no ratio cell at any tap and corner, and none of 80 seeded runs at tt and
+ss_cold upset one. Width times read current stayed within 0.87 to 1.07 of tt. There was no pulse on a falling edge
+or on a tap change with TRIG low, a 0.5 ns low glitch on TRIG while it is high gave no second pulse, and the width
+did not depend on TRIG staying high for 3 to 6 ns.

@@ -72,7 +72,7 @@ def test_supply_ramp_at_ss_cold(oneshot_netlist, tmp_path, ramp, count):
 # HAND ESTIMATE
 # The hand estimate sums the chain, the tap inverter with the multiplexer's nodes, the multiplexer's Elmore delay and
 # the difference between the output path's trailing and leading edges, each edge at the effective drive current of
-# the fitted devices. It came out at 309 ps against 357 ps simulated at tt on the bench's load.
+# the fitted devices. It came out at 309 ps against 354 ps simulated at tt on the bench's load.
 
 def test_tap0_width_against_hand_estimate(at_tt, tmp_path):
     corner = corners.get("tt")

@@ -7,7 +7,8 @@ Programmable Detection Technique" (Section V), in which eight cells of a column 
 the floating bitlines that are then applied to the cell under test.
 
 The blocks that sign-off judges are the bitcell (`doc/bitcell.md`), the 8-cell ratio group `ratio8`, the 8x8 array
-`array8x8`, the RCRT column `rcrt_column` and its ratio wordline driver `rwl_driver` (`doc/arrays.md`).
+`array8x8`, the RCRT column `rcrt_column` and its ratio wordline driver `rwl_driver` (`doc/arrays.md`), and the
+column's test one-shot `oneshot` (`doc/oneshot.md`).
 
 The sizes are kept in `design/sizing.toml`, which the sizing search writes (`doc/search.md`). The schematics are
 drawn in xschem, the layouts are drawn by our own klayout.db scripts under the logic rules, and the benches are
@@ -25,7 +26,8 @@ Other targets: `make size` runs the sizing search again and rewrites `design/siz
 `make layout`, `make extract` and `make signoff`. The search takes `SEARCH_EVALUATIONS` (300), `SEARCH_SEED` (1)
 and `WORKERS` (all cores) from the command line. It runs 25 ngspice decks an evaluation, so 300 evaluations
 take about 33 minutes with five runs at once. It starts from `design/start.toml`, the first sizing from the hand
-equations, which `make start` writes again.
+equations, which `make start` writes again. `python3 -m buds.oneshot` runs every ratio code at every one-shot tap on
+the schematic column and prints the bitline levels (`doc/oneshot.md`).
 Built files go to `build/`.
 
 ## Sign-off

@@ -37,19 +37,18 @@ sixteen bitlines (met2), the eight wordlines (met1) and the supply straps (met2)
 
 `rcrt_column` holds sixteen rows on one bitline pair. The eight column cells (WL0 to WL7) sit at the bottom and the
 ratio group above them. The precharge pair is placed under row 0, and one ratio wordline driver is placed against
-the right edge of each ratio row, mirrored with its row. The space to the right of the column cells is kept for
-the one-shot.
+the right edge of each ratio row, mirrored with its row. The one-shot (`doc/oneshot.md`) sits to the right of the
+column cells, and its PULSEB line meets the drivers' PULSEB line by abutment.
 
 | port | layer | function |
 | --- | --- | --- |
 | BL, BLB | met2 | the bitline pair, for the bench's write drivers and sense |
 | WL0 to WL7 | met1 | wordlines of the column cells (the cell under test is one of them) |
 | RWLIN0 to RWLIN7 | met1 | wordlines of the ratio cells for normal writes and reads |
-| PULSEB | met2 | the test pulse, active low, to all eight drivers |
+| TRIG | met2 | a rising edge starts the test pulse |
+| T0, T1 | met2 | one-shot tap select |
 | PREB | met1 | precharge, active low |
 | VDD, VSS | met2 | the supply straps |
-
-The pulse input is a port until the one-shot is placed inside the column.
 
 ### Ratio wordline driver
 
@@ -97,10 +96,11 @@ must be at least 13 ns (`doc/design_review.rst`, B2).
 | rwl_driver | 4.035 x 2.730 | 11.02 |
 | ratio8 | 4.140 x 21.840 | 90.42 |
 | array8x8 | 26.470 x 21.840 | 578.11 |
-| rcrt_column | 8.175 x 45.450 | 371.55 |
+| oneshot | 10.730 x 21.840 | 234.34 |
+| rcrt_column | 14.870 x 45.450 | 675.84 |
 
-The areas come from `signoff run signoff/sram6t.toml` at commit 323abee, in which DRC, LVS and extraction passed
-for all five cells.
+The areas come from `signoff run signoff/sram6t.toml` at commit 98be6e8, in which DRC, LVS and extraction passed
+for all six cells. The one-shot sets the column's width.
 
 ## Pattern test
 
