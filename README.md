@@ -38,8 +38,9 @@ Only a last line of SIGNOFF PASS is signed off. What is not met or not built yet
 which CI prints.
 
 CI (`.ci/run`) builds every netlist and layout from source, runs `make test` and `signoff run` whole, and fails when
-either fails. It does not run the sizing search. On a clean clone with an empty HOME and 2 cores it took 1 minute
-53 seconds at commit 323abee, 83 seconds of it in the spec check of `signoff run`.
+either fails. It does not run the sizing search. On a clean clone with an empty HOME and 2 cores it took 5 minutes
+36 seconds at commit d0e19e8, 253 seconds of it in the spec check of `signoff run`, which includes the one-shot's
+40 mismatch samples at ss_cold.
 
 ## Tools
 
