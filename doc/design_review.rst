@@ -373,9 +373,9 @@ schematic.
        which 16.4 mV follows the width. The sound samples of good_held carry this spread and the weak cell does
        not.
      - serious
-     - Not fixed in the circuit. The drawn one-shot spreads by 4.1% (sigma/mean of tap 3) at ss_cold on the
-       bench at schematic level, and neighbouring taps can swap in a sample (least step -18.9 ps over 40 seeds),
-       from ``signoff sim signoff/sram6t.toml pulse --schematic --corner ss_cold --samples 40``. The reviewer's
+     - Not fixed in the circuit. The drawn one-shot spreads by 3.3% (sigma/mean of tap 3) at ss_cold on
+       extraction, and neighbouring taps swap in some of the 40 samples (least step -55.7 ps), from
+       ``signoff run signoff/sram6t.toml`` at commit 98be6e8 (the pulse_spread row and its samples' post logs). The reviewer's
        fourfold scaling of every device of the first design gave 1.4%, at four times the area. The spread must
        enter the margin of the calibration, which runs the sound samples with the whole column's mismatch.
      - The pulse_spread stretch row (sigma/mean of the tap 3 width over 40 samples at ss_cold, aim 3%). The

@@ -143,6 +143,8 @@ leading edge. At tt it gives 309 ps against 354 ps for tap 0 on the schematic be
 - Below about 0.4 V of supply at tt and 0.65 V at ss_cold no device conducts, and PULSEB sits under half the
   supply. A supply that comes up in 1 ns at ss_cold leaves PULSEB low for about 150 ps after VDD arrives, which
   the post script counts as a pulse. From a 10 ns ramp on there is none.
-- Mismatch spreads the tap 3 width by 3.3% (sigma/mean, 40 samples, extracted) at ss_cold (the pulse_spread stretch row), above the 3% aim, and
-  neighbouring taps can swap in a sample. The calibration must take this spread into its margin.
+- Mismatch spreads the tap 3 width by 3.3% (sigma/mean of 40 extracted samples) at ss_cold, above the 3% aim of
+  the pulse_spread stretch row, and neighbouring taps swap in some samples (least step -55.7 ps), at commit
+  98be6e8. The calibration must take this spread into its margin.
+- The widths on extraction leave gaps of up to 157 mV between settings near the flip level (see Taps and codes).
 - The bench measures PULSEB. The rcrt bench will measure the pulse on RWL0.
