@@ -5,11 +5,11 @@ failures (bits) and smallest_differential (mV).
 """
 
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from buds import post
 from buds.blocks import COLUMNS, ROWS
 
 SAMPLES = "pattern.dat"
@@ -122,12 +122,12 @@ def figures(folder, vdd):
 
 
 def main():
-    folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        print("buds.pattern: SIGNOFF_DIR and SIGNOFF_VDD must name the run folder and its supply", file=sys.stderr)
+    given = post.run_folder("buds.pattern")
+    if given is None:
         return 2
+    folder, vdd = given
     try:
-        found = figures(folder, float(vdd))
+        found = figures(folder, vdd)
     except (PatternError, ValueError) as error:
         print(f"buds.pattern: {error}", file=sys.stderr)
         return 1

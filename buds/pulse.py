@@ -5,10 +5,11 @@ width_tap0 to width_tap3 (ps), tap_step_min (ps) and tap_ratio_max.
 """
 
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from buds import post
 
 WAVEFORM = "pulse.dat"
 HEADER = ("time", "v(pulseb)", "v(vdd)")
@@ -123,12 +124,12 @@ def figures(folder, vdd):
 
 
 def main():
-    folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        print("buds.pulse: SIGNOFF_DIR and SIGNOFF_VDD must name the run folder and its supply", file=sys.stderr)
+    given = post.run_folder("buds.pulse")
+    if given is None:
         return 2
+    folder, vdd = given
     try:
-        found = figures(folder, float(vdd))
+        found = figures(folder, vdd)
     except (PulseError, ValueError) as error:
         print(f"buds.pulse: {error}", file=sys.stderr)
         return 1

@@ -5,11 +5,12 @@ every figure in mV.
 """
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from buds import post
 
 MODES = ("hold", "read")
 COLUMNS = ("v(xdut.q)", "v(xdut.qb)")
@@ -123,7 +124,7 @@ def figures(folder, vdd, notes=None):
         found_notes = []
         try:
             lobe_q, lobe_qb = lobes(forced_q, forced_qb, found_notes)
-        except SnmError as error:
+        except (SnmError, ValueError) as error:
             raise SnmError(f"{mode}: {error}") from None
         if notes is not None:
             notes += [f"{mode}: {note}" for note in found_notes]
@@ -134,13 +135,13 @@ def figures(folder, vdd, notes=None):
 
 
 def main():
-    folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        print("buds.snm: SIGNOFF_DIR and SIGNOFF_VDD must name the run folder and its supply", file=sys.stderr)
+    given = post.run_folder("buds.snm")
+    if given is None:
         return 2
+    folder, vdd = given
     notes = []
     try:
-        found = figures(folder, float(vdd), notes)
+        found = figures(folder, vdd, notes)
     except (SnmError, ValueError) as error:
         print(f"buds.snm: {error}", file=sys.stderr)
         return 1
