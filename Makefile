@@ -10,7 +10,7 @@ WORKERS ?= $(shell nproc)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all packages start size netlists layout picture extract signoff test clean
+.PHONY: all packages start size netlists layout picture extract signoff steps test clean
 
 all: packages build/search/evaluations.csv netlists layout extract signoff
 
@@ -87,6 +87,12 @@ extract: netlists layout
 
 signoff: netlists layout
 	signoff run $(CONFIG)
+
+# STEPS
+# Every transient deck at ss_cold as written and with a 1 ps maximum step, each figure against its tolerance, and the
+# CPU seconds of one search evaluation with and without the contrast deck's cap (doc/steps.md).
+steps: packages extract
+	$(PYTHON) -m buds.steps --workers $(WORKERS) --evaluation contrast pulse pattern ladder
 
 test: packages
 	$(PYTHON) -m pytest -q tests

@@ -22,6 +22,15 @@
 .csparam t_stop={t_stop}
 .csparam t_step={t_step}
 
+* STEP
+* ngspice holds its step to the print step unless given a maximum. With a maximum of t_max the step must follow the
+* edges, and the charge tolerance chgtol of 1e-14 C by default is larger than the charge on the chain's nodes, so
+* the truncation error would never shorten a step. At chgtol=1e-17, trtol=1 and reltol=1e-4 the steps shorten at
+* every edge, and at ss_cold the widths stay within 0.2 ps of a run with a 1 ps maximum step (doc/steps.md).
+.param t_max=200p
+.csparam t_max={t_max}
+.option chgtol=1e-17 trtol=1 reltol=1e-4
+
 xdut trig t0 t1 pulseb vdd vss oneshot
 
 vvdd vdd 0 pwl(0 0 {t_ramp} {vdd})
@@ -66,8 +75,10 @@ cwire pulseb vss 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Twelve digits, because two steps at an edge can lie less than 1 fs apart.
+set numdgt=12
 save v(pulseb) v(vdd)
-tran $&t_step $&t_stop
+tran $&t_step $&t_stop 0 $&t_max
 let last = time[length(time) - 1]
 if last < t_stop - t_step
   echo "Error: the transient stopped at $&last s"

@@ -1,5 +1,3 @@
-"""Detection contrast: the highest held bitline level at which a weak and a sound cell under test flip."""
-
 import math
 from dataclasses import dataclass
 
@@ -11,6 +9,9 @@ T_STRESS_NS = 10.0  # wordline high with the bitline held
 T_READ_NS = 5.0  # from the wordline falling to the read-out
 EDGE_NS = 0.05
 STEP_V = 0.01
+# Without a maximum step ngspice holds its internal step to the 20 ps print step. Only the last point is read, and at
+# ss_cold with a 200 ps cap every copy's V(QB) - V(Q) stays within 1 mV of a 1 ps cap (doc/steps.md).
+MAX_STEP_PS = 200
 TOP_OF_SUPPLY = 0.8  # the grid runs from 0 V to this share of VDD
 BAR_V = 0.5  # a flip or a hold counts only past the rows' 500 mV bar
 
@@ -59,7 +60,7 @@ def deck(chosen, corner, weak, seed=None, grid=None):
         lines += [f"vbl{index:03d} bl{index:03d} 0 {level:g}",
                   f"xcut{index:03d} bl{index:03d} blb wl vdd vss {cell}",
                   f".ic v(xcut{index:03d}.q)={{vdd}} v(xcut{index:03d}.qb)=0"]
-    lines += [".control", f"tran 20p {end_ns:g}n", "let last = length(time) - 1"]
+    lines += [".control", f"tran 20p {end_ns:g}n 0 {MAX_STEP_PS}p", "let last = length(time) - 1"]
     for index in range(len(grid)):
         lines += [f"let split = v(xcut{index:03d}.qb)[last] - v(xcut{index:03d}.q)[last]",
                   f'echo "{value_name(index)} = $&split"']

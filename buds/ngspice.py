@@ -1,5 +1,3 @@
-"""Batch ngspice: one run folder a deck, one thread a run, and the `name = value` lines of each log."""
-
 import math
 import os
 import queue
@@ -7,6 +5,7 @@ import re
 import shutil
 import signal
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -34,6 +33,7 @@ class Result:
     folder: Path
     values: dict = field(default_factory=dict)
     series: dict = field(default_factory=dict)
+    cpu_s: float = math.nan  # user and system time of the ngspice process
 
 
 def parse(log, expected=(), source="run"):
@@ -77,7 +77,7 @@ def bench_body(path):
 
 
 def run(name, deck, folder, expected=(), timeout_s=TIMEOUT_S):
-    """Run one deck in its own folder, emptied first, and return its values."""
+    """Run one deck in its own folder, emptied first, and return its values and the CPU seconds of the run."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -87,20 +87,29 @@ def run(name, deck, folder, expected=(), timeout_s=TIMEOUT_S):
 
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
     log = folder / "run.log"
-    try:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdout=subprocess.PIPE,
-                                   stderr=subprocess.PIPE, text=True, errors="replace", start_new_session=True)
-    except FileNotFoundError:
-        raise NgspiceError(f"{name}: ngspice is not installed") from None
-    # stdout and stderr are read apart, so that a message can never land inside a printed value.
-    try:
-        output = "\n".join(process.communicate(timeout=timeout_s))
-    except subprocess.TimeoutExpired:
-        # Kill the whole session, because a shell command of the deck would keep the pipes open.
-        os.killpg(process.pid, signal.SIGKILL)
-        log.write_text("\n".join(process.communicate()))
-        raise NgspiceError(f"{name}: timed out after {timeout_s} s; see {log}") from None
+    # stdout and stderr go to files apart, so that a message can never land inside a printed value, and the run is
+    # reaped by wait4, which gives its CPU time.
+    with open(folder / "stdout.txt", "w+", errors="replace") as out, open(folder / "stderr.txt", "w+", errors="replace") as err:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdout=out,
+                                       stderr=err, start_new_session=True)
+        except FileNotFoundError:
+            raise NgspiceError(f"{name}: ngspice is not installed") from None
+        # On time-out the whole session is killed, because a shell command of the deck runs in it.
+        killed = threading.Event()
+        timer = threading.Timer(timeout_s, _kill, (process.pid, killed))
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        output = out.read() + "\n" + err.read()
     log.write_text(output)
+    if killed.is_set():
+        raise NgspiceError(f"{name}: timed out after {timeout_s} s; see {log}")
 
     try:
         series = parse(output, expected, name)
@@ -108,7 +117,16 @@ def run(name, deck, folder, expected=(), timeout_s=TIMEOUT_S):
         raise NgspiceError(f"{error}; see {log}") from None
     if process.returncode != 0:
         raise NgspiceError(f"{name}: ngspice exit code {process.returncode}; see {log}")
-    return Result(name, folder, {key: every[-1] for key, every in series.items()}, series)
+    return Result(name, folder, {key: every[-1] for key, every in series.items()}, series,
+                  usage.ru_utime + usage.ru_stime)
+
+
+def _kill(pid, killed):
+    killed.set()
+    try:
+        os.killpg(pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
 
 
 def run_many(decks, root, workers=1, expected=(), timeout_s=TIMEOUT_S):

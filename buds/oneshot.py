@@ -1,5 +1,3 @@
-"""Hand estimate of the one-shot's tap 0 width, from the device parameters that buds.equations fits."""
-
 import argparse
 import re
 import sys
@@ -124,6 +122,9 @@ ACCESS_AS_UM2 = 0.119
 ACCESS_PS_UM = 1.43
 WIRE_FF_PER_ROW = 0.50
 
+# The step is capped at 100 ps, and the charge tolerance is lowered so that the truncation error shortens it at the
+# edges, as in benches/pulse.sp. At ss_cold, code 4 and tap 3, the level and width stay within 1 mV and 1 ps of a
+# 1 ps maximum step (doc/steps.md).
 LADDER = """* ratio code {code} at tap {tap}
 xcolumn bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 trig {t0} {t1} vdd vdd vss rcrt_column
 vvdd vdd 0 {{vdd}}
@@ -131,8 +132,9 @@ vvss vss 0 0
 vtrig trig 0 pwl(0 0 300p 0 330p {{vdd}})
 {load}
 .ic {ic}
+.option chgtol=1e-17 trtol=1 reltol=1e-4
 .control
-tran 1p 3n
+tran 10p 3n 0 100p
 meas tran bl_end find v(bl) at=2.9n
 meas tran rise when v(xcolumn.rwl0)={{vdd/2}} rise=1
 meas tran fall when v(xcolumn.rwl0)={{vdd/2}} fall=1

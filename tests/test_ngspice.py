@@ -1,3 +1,5 @@
+import resource
+
 import pytest
 
 from buds import ngspice, sizing
@@ -59,6 +61,18 @@ def test_run_collects_values_in_own_folder(tmp_path):
     assert result.values["threads"] == 1
     assert (tmp_path / "value" / "run.log").is_file()
     assert (tmp_path / "value" / ".spiceinit").read_text().startswith("set num_threads=1")
+
+
+# CPU time against the children's rusage of this process, which starts only this run meanwhile. The transient takes
+# about half a second, long enough that a lost system time or a factor of 2 shows.
+def test_cpu_time_of_a_run_is_that_of_its_process(tmp_path):
+    deck = VALUE_DECK.replace("op", "tran 1p 100n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = ngspice.run("cpu", deck.replace("v1 a 0 1.5", "v1 a 0 sin(0 1.5 1g)"), tmp_path / "cpu")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seen = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    assert seen > 0.2
+    assert result.cpu_s == pytest.approx(seen, rel=0.05)
 
 
 def test_failed_measure_in_run_raises(tmp_path):
