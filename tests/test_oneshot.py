@@ -3,7 +3,7 @@ import subprocess
 
 import pytest
 
-from buds import blocks, corners, drawing, equations, ngspice, oneshot, pulse, sizing
+from buds import blocks, corners, drawing, equations, ngspice, oneshot, pulse, sizing, steps
 
 BENCH = sizing.ROOT / "benches" / "pulse.sp"
 
@@ -189,6 +189,19 @@ def test_ladder_deck_sets_the_code_and_the_tap():
     assert "trig 0 vdd vdd vdd vss rcrt_column" in deck
     assert "v(xcolumn.xratio.xrow2.q)=0" in deck and "v(xcolumn.xratio.xrow3.qb)=0" in deck
     assert f"m={oneshot.LOAD_ROWS // 2}" in deck and oneshot.LOAD_ROWS == 112
+
+
+# The ladder's maximum step at one point, ss_cold, code 4 and tap 3, against the same deck at a 1 ps maximum step
+# (doc/steps.md).
+def test_ladder_deck_keeps_level_and_width_against_a_1ps_step(tmp_path_factory):
+    deck = oneshot.ladder_deck(netlist(tmp_path_factory, "rcrt_column"), corners.get("ss_cold"), oneshot.MIDDLE_CODE, 3)
+    names = ("bl_end", "rwl_ps")
+    capped = ngspice.run("capped", deck, tmp_path_factory.mktemp("capped"), expected=names).values
+    reference = ngspice.run("reference", steps.with_max_step(deck), tmp_path_factory.mktemp("reference"),
+                            expected=names).values
+    found = steps.compare({name: capped[name] for name in names}, {name: reference[name] for name in names},
+                          steps.TOLERANCES["ladder"])
+    assert all(difference.within for difference in found), steps.worst(found)
 
 
 def test_column_takes_the_extracted_oneshot():

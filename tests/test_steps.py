@@ -178,3 +178,26 @@ def test_unknown_deck_is_refused(capsys):
 def test_unknown_corner_fails(capsys):
     assert steps.main(["ladder", "--corner", "nokit"]) == 1
     assert "no corner nokit" in capsys.readouterr().err
+
+
+# REPORT
+
+def fake_run(capped_width):
+    def run(kind, corner, folder, workers):
+        return ({"pulse": {"pulses": 4, "width_tap0": capped_width}}, {"pulse": {"pulses": 4, "width_tap0": 900.0}},
+                {"pulse": (2.0, 80.0)})
+    return run
+
+
+def test_report_marks_a_figure_past_its_tolerance():
+    lines, passed = steps.report("pulse", corners.get("ss_cold"), *fake_run(901.5)("pulse", None, None, 1))
+    assert not passed
+    assert any("width_tap0" in line and "PAST TOLERANCE" in line for line in lines)
+    assert "2.0 CPU s capped, 80.0 CPU s" in lines[0]
+
+
+@pytest.mark.parametrize("width, code", [(900.5, 0), (901.5, 1)])
+def test_study_exits_non_zero_past_a_tolerance(monkeypatch, capsys, width, code):
+    monkeypatch.setattr(steps, "run", fake_run(width))
+    assert steps.main(["pulse"]) == code
+    assert ("moved past its tolerance" in capsys.readouterr().err) == bool(code)

@@ -24,8 +24,9 @@ ngspice decks. Every block is judged by `signoff` after extraction at the five c
 
 Other targets: `make size` runs the sizing search again and rewrites `design/sizing.toml`, `make netlists`,
 `make layout`, `make extract` and `make signoff`. The search takes `SEARCH_EVALUATIONS` (300), `SEARCH_SEED` (1)
-and `WORKERS` (all cores) from the command line. It runs 25 ngspice decks an evaluation, so 300 evaluations
-take about 33 minutes with five runs at once. It starts from `design/start.toml`, the first sizing from the hand
+and `WORKERS` (all cores) from the command line. It runs 25 ngspice decks an evaluation, 22 CPU seconds for the committed sizing.
+On a clean clone with 2 cores (`make size WORKERS=2`) 300 evaluations took 52 minutes at commit cb1a405, and 22
+minutes with five runs at once on an 8-core machine. It starts from `design/start.toml`, the first sizing from the hand
 equations, which `make start` writes again. `python3 -m buds.oneshot` runs every ratio code at every one-shot tap on
 the schematic column and prints the bitline levels (`doc/oneshot.md`).
 Built files go to `build/`.
@@ -38,9 +39,11 @@ Only a last line of SIGNOFF PASS is signed off. What is not met or not built yet
 which CI prints.
 
 CI (`.ci/run`) builds every netlist and layout from source, runs `make test` and `signoff run` whole, and fails when
-either fails. It does not run the sizing search. On a clean clone with an empty HOME and 2 cores it took 5 minutes
-36 seconds at commit d0e19e8, 253 seconds of it in the spec check of `signoff run`, which includes the one-shot's
-40 mismatch samples at ss_cold.
+either fails. It does not run the sizing search. On a clean clone with an empty HOME and 2 cores it took 4 minutes
+45 seconds at commit cb1a405, 205 seconds of it in the spec check of `signoff run`, which includes the one-shot's
+40 mismatch samples at ss_cold. Commit 6873737, before the transient decks had maximum steps (`doc/steps.md`),
+took 6 minutes 52 seconds (307 seconds of spec check) in a run at the same time on two other cores.
+`make steps` compares every transient deck with the same deck at a 1 ps maximum step.
 
 ## Tools
 

@@ -144,6 +144,12 @@ from the iread bench and C_bl = 2.28 fF of access-drain junction and overlap fro
 hand figure is 1039 mV against 900 mV from the same read of the schematic array, within the test's 25% band. The
 estimate has no wire term, so it is compared on the schematic only.
 
+The bench runs at a 5 ps print step and a maximum step of one cycle (700 ps), and samples the bitlines after
+`linearize`. At ss_cold on the extracted array it gives 0 bits read wrong and 117.63 mV of smallest differential,
+against 0 bits and 117.23 mV with a 1 ps maximum step: within the tolerances of 0 bits and 1 mV. One run took 12.3
+CPU seconds, and 156.5 with the 1 ps step (`make steps WORKERS=2` at commit cb1a405, `doc/steps.md`). The deck is
+the same as before, whose run took 12.7 CPU seconds in the same comparison at commit 6873737.
+
 ## Weaknesses
 
 - Each row is read once a pattern, so a read that disturbs a cell after the sample is not seen by the bench.

@@ -67,6 +67,14 @@ Each pair is extracted / schematic, and the last two columns are extracted. Ever
 Extraction lengthens the pulses by 16 to 53%, most at ss_cold, whose corner also takes the high wire capacitance.
 The wire on each net of the cell is 3 to 6 fF, as much as the gates on it.
 
+The bench runs at a 10 ps print step with a 200 ps maximum step and `.option chgtol=1e-17 trtol=1 reltol=1e-4`, so
+that the steps follow the edges, and writes every computed point (`doc/steps.md`). At ss_cold the widths are within
+0.15 ps of the same deck at a 1 ps maximum step, the least step within 0.02 ps and the largest ratio within 0.00004,
+against tolerances of 1 ps and 0.002. One run took 4.3 CPU seconds, against 9.5 at the 10 ps step before and 88.0 at
+the 1 ps step (`make steps WORKERS=2` at commit cb1a405, and the same comparison at commit 6873737). The sign-off
+figures of the table above, from commit 98be6e8, moved by at most 0.1 ps and a ratio of 0.0002 with the cap
+(`.ci/run` at commits 6873737 and cb1a405).
+
 The rows of `signoff/sram6t.toml` require exactly four pulses (pulse_count), each tap at least 15 ps wider than the
 one before (tap_order) and neighbouring taps within a ratio of 1.12 (tap_ratio), at every corner on extraction.
 
@@ -110,8 +118,12 @@ bring taps onto the levels of neighbouring codes and leave larger gaps (`doc/des
 loaded to 128 rows, and prints the bitline level after the pulse and the largest gap between neighbouring levels
 from 0.1 V above to 0.3 V below the flip level of the search (`doc/search.md`).
 
-The figures below are from `python3 -m buds.oneshot --workers 8 --oneshot build/signoff/sram6t/netlists/oneshot.spice`
-at commit 98be6e8, with the extracted one-shot in the schematic column.
+The figures below are from `python3 -m buds.oneshot --workers 8 --oneshot
+build/signoff/sram6t/netlists/oneshot.spice` at commit 98be6e8, with the extracted one-shot in the schematic column.
+Since commit cb1a405 the ladder runs at a 10 ps print step with a 100 ps maximum step and the options of the pulse
+bench, in place of a 1 ps step. At ss_cold, code 4 and tap 3, its level and width are within 0.08 mV and 0.07 ps of
+a 1 ps maximum step (tolerances 1 mV and 1 ps), at 1.8 against 3.5 CPU seconds a run (`doc/steps.md`), and the whole
+ladder prints levels and widths that differ by at most one in the last printed digit.
 
 | corner | flip level (V) | code 4, taps 0 to 3 (V) | largest gap (mV) | between (V) |
 | --- | --- | --- | --- | --- |

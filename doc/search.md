@@ -70,6 +70,12 @@ ngspice process, in one run folder a worker, with the models read by `.include` 
 by `.lib` (about 0.2 s against 3 s a run). A whole generation goes into one pool. Every evaluation is written to
 `build/search/evaluations.csv`.
 
+The contrast deck runs with a 200 ps maximum step at a 20 ps print step (`doc/steps.md`). At ss_cold every copy's
+V(QB) - V(Q) stays within 1 mV of a run with a 1 ps maximum step. One evaluation of the committed sizing, its 25
+decks, took 48.5 CPU seconds with the contrast decks at their print step and 22.1 CPU seconds with the cap
+(`make steps WORKERS=2` at commit cb1a405, beside other runs on the machine). The cap went in only once `make size`
+with the default seed and count returned the committed sizing with it (see Runs).
+
 ![convergence of the search](search.png)
 
 The plot shows the smallest slack of each evaluation (grey, blue where the candidate also meets the contrast), the
@@ -164,8 +170,14 @@ Every figure above comes from these runs. The search and the benchmark ran at th
 | --- | --- | --- |
 | search, guard bands, plot | fe134fd | `python3 -m buds.search --evaluations 300 --seed 1 --workers 5 --write SIZING` (33 minutes), then `python3 -m buds.search --plot build/search/evaluations.csv doc/search.png`. This is `make size` with five workers. |
 | benchmark | fe134fd | `python3 -m buds.search --evaluations 300 --seed 1 --workers 3 --method random` |
+| the same search with the contrast deck capped at 200 ps | 6873737 with `buds/contrast.py` of cb1a405 | `make size WORKERS=5`: 22 minutes 23 seconds on 5 of 8 cores, beside other runs |
+| the same, on two cores | cb1a405 | `taskset -c 6,7 make size WORKERS=2` on a clean clone: 52 minutes, the same evaluations and plot |
 | schematic slack per corner | fdf415b | `signoff sim signoff/sram6t.toml BENCH --schematic --samples 0` for butterfly, ncurve and iread |
 | sign-off | fdf415b | `signoff run signoff/sram6t.toml` |
 
-The result does not depend on the number of workers. An earlier run at commit 4e8862f counted a weak level beyond
-the grid as a failed run, lost five candidates that way and ended at 9.4% (evaluation 222).
+With the contrast deck capped, `make size` returned the same sizing, evaluation 294 of 300, with the same 35
+feasible evaluations, the first at evaluation 60, and the same report to the last digit. The plot differs in one
+point of the contrast panel, one evaluation whose least contrast moved by one 10 mV step of the grid, and
+`doc/search.png` is that of the capped run. The result does not depend on the number of workers. An earlier run at
+commit 4e8862f counted a weak level beyond the grid as a failed run, lost five candidates that way and ended at 9.4%
+(evaluation 222).
