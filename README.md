@@ -22,13 +22,13 @@ ngspice decks. Every block is judged by `signoff` after extraction at the five c
 | `make` | the main job: installs the Python packages, runs the sizing search (once in a fresh `build/`), builds the netlists and layouts, extracts them and runs the sign-off |
 | `make test` | installs the Python packages and runs the tests |
 
-Other targets: `make size` runs the sizing search again and rewrites `design/sizing.toml`, `make netlists`,
-`make layout`, `make extract` and `make signoff`. The search takes `SEARCH_EVALUATIONS` (300), `SEARCH_SEED` (1)
-and `WORKERS` (all cores) from the command line. It runs 25 ngspice decks an evaluation, 22 CPU seconds for the committed sizing.
-On a clean clone with 2 cores (`make size WORKERS=2`) 300 evaluations took 52 minutes at commit cb1a405, and 22
-minutes with five runs at once on an 8-core machine. It starts from `design/start.toml`, the first sizing from the hand
-equations, which `make start` writes again. `python3 -m buds.oneshot` runs every ratio code at every one-shot tap on
-the schematic column and prints the bitline levels (`doc/oneshot.md`).
+Other targets: `make size` runs the sizing search again and rewrites `design/sizing.toml`, `make netlists`, `make
+layout`, `make extract` and `make signoff`. The search takes `SEARCH_EVALUATIONS` (300), `SEARCH_SEED` (1) and
+`WORKERS` (all cores) from the command line. It runs 25 ngspice decks an evaluation, 22 CPU seconds for the
+committed sizing. On a clean clone with 2 cores (`make size WORKERS=2`) 300 evaluations took 52 minutes at commit
+cb1a405, and 22 minutes with five runs at once on an 8-core machine. It starts from `design/start.toml`, the first
+sizing from the hand equations, which `make start` writes again. `python3 -m buds.oneshot` runs every ratio code at
+every one-shot tap on the schematic column and prints the bitline levels (`doc/oneshot.md`).
 Built files go to `build/`.
 
 ## Sign-off
