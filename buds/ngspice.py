@@ -108,6 +108,8 @@ def run(name, deck, folder, expected=(), timeout_s=TIMEOUT_S):
         err.seek(0)
         output = out.read() + "\n" + err.read()
     log.write_text(output)
+    (folder / "stdout.txt").unlink()
+    (folder / "stderr.txt").unlink()
     if killed.is_set():
         raise NgspiceError(f"{name}: timed out after {timeout_s} s; see {log}")
 

@@ -85,20 +85,24 @@ def worst(differences):
 # DECKS
 # Each deck is {run name: (deck, read)}, with read(result) giving {figure: value}.
 
+def contrast_figures(vdd, weak, count=None):
+    """read(result) of a contrast run: its flip level, with the whole grid, and V(QB) - V(Q) of each copy."""
+    kind = "weak" if weak else "sound"
+
+    def figures(result):
+        found = {}
+        if count is None:
+            found[f"{kind}.flip_v"] = contrast.flip_level(result.values, vdd, weak).flip_v
+        splits = contrast.splits(result.values, len(contrast.levels(vdd)) if count is None else count)
+        found.update({f"{kind}.split_{index:03d}": split for index, split in enumerate(splits)})
+        return found
+    return figures
+
+
 def contrast_decks(corner):
     chosen = sizing.load()
-
-    def read(weak):
-        def figures(result):
-            level = contrast.flip_level(result.values, corner.vdd, weak)
-            splits = contrast.splits(result.values, len(contrast.levels(corner.vdd)))
-            kind = "weak" if weak else "sound"
-            found = {f"{kind}.flip_v": level.flip_v}
-            found.update({f"{kind}.split_{index:03d}": split for index, split in enumerate(splits)})
-            return found
-        return figures
-
-    return {kind: (contrast.deck(chosen, corner, kind == "weak"), read(kind == "weak")) for kind in ("weak", "sound")}
+    return {kind: (contrast.deck(chosen, corner, kind == "weak"), contrast_figures(corner.vdd, kind == "weak"))
+            for kind in ("weak", "sound")}
 
 
 def bench_deck(bench, cell, corner):
@@ -123,29 +127,39 @@ def pattern_decks(corner):
                         lambda result: pattern.figures(result.folder, corner.vdd))}
 
 
+def ladder_figures(result):
+    return {name: result.values[name] for name in LADDER_FIGURES}
+
+
 def ladder_decks(corner):
     """The tap and code ladder of buds.oneshot at the middle code and the longest tap, on the schematic column."""
     if not oneshot.COLUMN.is_file():
         raise StepError(f"no {oneshot.COLUMN}; run make netlists first")
     deck = oneshot.ladder_deck(oneshot.COLUMN.read_text(), corner, oneshot.MIDDLE_CODE, max(oneshot.TAPS))
-    return {"ladder": (deck, lambda result: {name: result.values[name] for name in ("bl_end", "rwl_ps")})}
+    return {"ladder": (deck, ladder_figures)}
 
 
-EXPECTED = {"pulse": ("written",), "pattern": ("written",), "ladder": ("bl_end", "rwl_ps")}
+LADDER_FIGURES = ("bl_end", "rwl_ps")
+EXPECTED = {"pulse": ("written",), "pattern": ("written",), "ladder": LADDER_FIGURES}
 DECKS = {"contrast": contrast_decks, "pulse": pulse_decks, "pattern": pattern_decks, "ladder": ladder_decks}
 
 
 def run(kind, corner, folder, workers):
-    """({run: figures} capped, {run: figures} reference, {run: (capped CPU s, reference CPU s)})."""
-    decks = DECKS[kind](corner)
+    return run_decks(DECKS[kind](corner), EXPECTED.get(kind, ()), folder / kind, workers)
+
+
+def run_decks(decks, expected, folder, workers):
+    """Each of {name: (deck, read)} as written and at the reference step.
+
+    Returns ({name: figures} as written, {name: figures} at the reference step, {name: (CPU s, reference CPU s)}).
+    """
     jobs = {}
     for name, (deck, read) in decks.items():
         def timed(result, read=read):
             return read(result), result.cpu_s
-        expected = EXPECTED.get(kind, ())
         jobs[f"{name}/capped"] = (deck, expected, timed)
         jobs[f"{name}/reference"] = (with_max_step(deck), expected, timed)
-    found = ngspice.run_pool(jobs, folder / kind, workers, timeout_s=TIMEOUT_S)
+    found = ngspice.run_pool(jobs, folder, workers, timeout_s=TIMEOUT_S)
     failed = [str(outcome) for outcome in found.values() if isinstance(outcome, Exception)]
     if failed:
         raise StepError("\n".join(failed))

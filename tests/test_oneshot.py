@@ -194,14 +194,12 @@ def test_ladder_deck_sets_the_code_and_the_tap():
 # The ladder's maximum step at one point, ss_cold, code 4 and tap 3, against the same deck at a 1 ps maximum step
 # (doc/steps.md).
 def test_ladder_deck_keeps_level_and_width_against_a_1ps_step(tmp_path_factory):
-    deck = oneshot.ladder_deck(netlist(tmp_path_factory, "rcrt_column"), corners.get("ss_cold"), oneshot.MIDDLE_CODE, 3)
-    names = ("bl_end", "rwl_ps")
-    capped = ngspice.run("capped", deck, tmp_path_factory.mktemp("capped"), expected=names).values
-    reference = ngspice.run("reference", steps.with_max_step(deck), tmp_path_factory.mktemp("reference"),
-                            expected=names).values
-    found = steps.compare({name: capped[name] for name in names}, {name: reference[name] for name in names},
-                          steps.TOLERANCES["ladder"])
-    assert all(difference.within for difference in found), steps.worst(found)
+    corner = corners.get("ss_cold")
+    deck = oneshot.ladder_deck(netlist(tmp_path_factory, "rcrt_column"), corner, oneshot.MIDDLE_CODE, 3)
+    decks = {"ladder": (deck, steps.ladder_figures)}
+    found = steps.run_decks(decks, steps.LADDER_FIGURES, tmp_path_factory.mktemp("ladder"), 2)
+    lines, passed = steps.report("ladder", corner, *found)
+    assert passed, "\n".join(lines)
 
 
 def test_column_takes_the_extracted_oneshot():

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy.special import expit
 
-from buds import contrast, corners, ngspice, pulse, sizing, steps
+from buds import contrast, corners, pulse, sizing, steps
 
 # MAXIMUM STEP OF A DECK
 
@@ -87,14 +87,12 @@ def test_worst_puts_a_figure_that_is_not_a_number_first():
 def test_contrast_deck_keeps_every_split_at_ss_cold(tmp_path):
     corner = corners.get("ss_cold")
     grid = [0.40, 0.41, 0.42, 0.43, 0.44]
-    deck = contrast.deck(sizing.load(), corner, True, grid=grid)
-    capped = ngspice.run("capped", deck, tmp_path / "capped")
-    reference = ngspice.run("reference", steps.with_max_step(deck), tmp_path / "reference", timeout_s=600)
-    found = steps.compare({f"weak.split_{index:03d}": value for index, value in enumerate(contrast.splits(capped.values, 5))},
-                          {f"weak.split_{index:03d}": value for index, value in enumerate(contrast.splits(reference.values, 5))},
-                          steps.TOLERANCES["contrast"])
-    assert all(difference.within for difference in found), steps.worst(found)
-    assert capped.cpu_s < reference.cpu_s
+    decks = {"weak": (contrast.deck(sizing.load(), corner, True, grid=grid),
+                      steps.contrast_figures(corner.vdd, True, len(grid)))}
+    capped, reference, cpu = steps.run_decks(decks, (), tmp_path, 2)
+    lines, passed = steps.report("contrast", corner, capped, reference, cpu)
+    assert passed, "\n".join(lines)
+    assert cpu["weak"][0] < cpu["weak"][1]
 
 
 # PULSE POST SCRIPT AT A COARSE AND A FINE OUTPUT
