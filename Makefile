@@ -10,9 +10,9 @@ WORKERS ?= $(shell nproc)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all packages start size netlists layout picture extract signoff steps test clean
+.PHONY: all packages start size netlists layout picture extract signoff shmoo steps test clean
 
-all: packages build/search/evaluations.csv netlists layout extract signoff
+all: packages build/search/evaluations.csv netlists layout extract build/shmoo/settings.md signoff
 
 # PACKAGES
 # The packages that Buds imports are listed once, in pyproject.toml. Only they are installed, not Buds itself,
@@ -88,13 +88,23 @@ extract: netlists layout
 signoff: netlists layout
 	signoff run $(CONFIG)
 
+# CALIBRATION
+# Every ratio code at every one-shot tap, weak and nominal sound CUT, at every corner through signoff sim, one corner
+# after the other. It rewrites calibration/codes.toml, calibration/shmoo.csv and doc/shmoo.png, and keeps its runs in
+# build/shmoo. The main job runs it once in a fresh build folder, as it does the search.
+shmoo: packages netlists layout
+	$(PYTHON) -m buds.calibrate --workers $(WORKERS)
+
+build/shmoo/settings.md:
+	$(MAKE) shmoo
+
 # STEPS
 # Every transient deck at ss_cold as written and with a 1 ps maximum step, each figure against its tolerance, and the
 # CPU seconds of one search evaluation with and without the contrast deck's cap (doc/steps.md).
 steps: packages extract
 	$(PYTHON) -m buds.steps --workers $(WORKERS) --evaluation contrast pulse pattern ladder
 
-test: packages
+test: packages extract
 	$(PYTHON) -m pytest -q tests
 
 clean:

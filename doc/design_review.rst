@@ -25,8 +25,9 @@ First review
      - serious
      - The rcrt bench adds the missing rows as off access devices of the kit model with the extracted W, L, AD
        and PD, plus the wire capacitance of those rows.
-     - rcrt bench (prints ``c_bitline_ff`` at every corner) and a test of the load per row against a
-       junction-plus-wire estimate within 25% at tt. Both come with the rcrt bench and are not written yet.
+     - The rcrt bench prints ``c_bitline_ff`` at every corner (110.6 to 119.2 fF, ``doc/detection.md``).
+       ``tests/test_rcrt.py``::test_bitline_load_against_hand_estimate holds it within 25% of the junction-plus-wire estimate
+       at tt, and ``tests/test_defects.py`` checks m = 56 and no mult on the load devices.
    * - R2
      - An N-curve at WL = BL = BLB = VDD gives the write-trip voltage, not a BL level. At fs_cold the BL write
        trip was 170 mV while the N-curve figure was 350 mV.
@@ -53,28 +54,33 @@ First review
      - serious
      - The pulse width is a second setting, one tap of a fixed list, chosen per corner with the code. The rcrt
        bench reads back the ratio cells and prints ``ratio_upsets``.
-     - ratio_upsets row at every corner. Comes with the rcrt bench and is not run yet.
+     - The ratio_upsets row at every corner (0 bits at the chosen settings). The shmoo rejects every setting
+       with an upset (``tests/test_calibrate.py``).
    * - R5
      - Stress time, read-out wait and write-to-stress wait were undefined. At ss_cold code 5 the weak cell held
        after a 1 ns stress and was undecided after 2 ns.
      - serious
      - The three times are design values chosen at the slowest corner, recorded in
        ``calibration/codes.toml``. A result between the 500 mV bars is undecided.
-     - weak_detected and good_held rows and a calibration test with an undecided cell. Not written yet.
+     - The stress sweep in ``doc/detection.md``, the weak_detected and good_held rows, and undecided cells in
+       ``tests/test_rcrt.py`` (``test_outcome_against_the_bars``, ``test_undecided_weak_cut``) and ``tests/test_calibrate.py``.
    * - R6
      - At fs_cold a 1 ns write of 1 brought Q of the weak cell only to 0.38 V, so every code including 0
        "flipped" it.
      - serious
      - Each run writes 0 then 1 with a long write and waits. The bench prints ``pre_stress``. A sound cell
        under 500 mV is an error, and a weak cell under 500 mV is reported as caught by the write.
-     - rcrt bench at every corner and a calibration test with a write-failed weak cell. Not written yet.
+     - The bench's pre_stress at every corner (1030 to 1278 mV for the weak cell over the whole shmoo).
+       ``tests/test_rcrt.py``::test_weak_cut_caught_by_the_write_prints_a_failing_flip and
+       ``test_sound_cut_not_written_fails``, and a caught cell in ``tests/test_calibrate.py``.
    * - R7
      - At ss_cold with a short write the weak cell gave flip, flip, hold, hold, flip, flip, flip over codes 2 to
        8, so bisection reported code 6 where a sweep gave 2.
      - serious
      - Calibration sweeps every code at every width. A corner whose results are not monotone goes on the miss
        list.
-     - A calibration test with a non-monotone sweep. Not written yet.
+     - ``tests/test_calibrate.py``: results not monotone in the tap go on the miss list. The shmoo runs every
+       code at every tap (``make shmoo``).
    * - R8
      - With every row, corner and 40 samples a candidate cost about 210 s, and a generation of differential
        evolution about 5 hours.
@@ -90,7 +96,7 @@ First review
      - Running both cells under test in each rcrt call made 420 transients.
      - minor
      - The bench runs the weak cell without a seed and the sound cell with one.
-     - rcrt bench. Not written yet.
+     - ``tests/test_rcrt.py``::test_seed_chooses_the_cut. Sign-off makes 210 rcrt runs.
    * - m2
      - The DC run count was given as 300.
      - minor
@@ -119,28 +125,30 @@ First review
      - The rcrt command could read a stale netlist from ``build/extracted``.
      - minor
      - It takes the extracted netlist that signoff hands it.
-     - rcrt bench. Not written yet.
+     - ``buds/rcrt.py`` reads ``$SIGNOFF_NETLIST`` and ``$SIGNOFF_HEADER`` only.
    * - m7
      - The cell's Q can sit on either diffusion terminal of the pull-up.
      - minor
      - Defect insertion accepts either terminal, with VDD on the other.
-     - Defect insertion tests (right device, none, two). Not written yet.
+     - ``tests/test_defects.py``: Q on the drain and on the source, none, two, and a standalone bitcell that
+       would match while the column's cell does not (must fail).
    * - m8
      - A corner with no recorded setting could fall back to a default.
      - minor
      - The bench fails. Crossings use the setting of the corner with the same process.
-     - rcrt bench test. Not written yet.
+     - ``tests/test_rcrt.py``::test_corner_absent_from_the_file_fails and ``test_missing_codes_file_fails``.
    * - m9
      - The ratio wordline edges kick the bitlines (-59 mV at ff_hot).
      - minor
      - Bitline levels are sampled after the ratio wordlines have fallen.
-     - rcrt bench. Not written yet.
+     - The bench exits non-zero when an RWL is above 10% of VDD at the sample
+       (``tests/test_rcrt.py``::test_ratio_wordline_still_high_fails).
    * - m10
      - The R and C keys of a corner swap only the kit's passive models, and Magic's extraction is nominal.
      - minor
      - None in the flow. The junction part of the bitline load follows the corner through the device models,
        the wire part does not.
-     - ``c_bitline_ff`` printed at every corner by the rcrt bench. Not written yet.
+     - ``c_bitline_ff`` printed at every corner by the rcrt bench (``doc/detection.md``).
 
 The reviewers also worked cases that held: the cell area closes under periphery rules (covered by the
 cell_area row), CI fits its budget, hold and read SNM are lowest at the corners chosen (covered by the
@@ -172,7 +180,7 @@ Second review
        The ncurve and iread benches measure both sides of one sample in one run (``alterparam`` and
        ``reset`` keep the sample) and print the worse: ``test_figure_is_the_worse_side_in_both_orders`` in
        ``tests/test_benches.py`` and the write_margin_mc and read_current_mc rows. good_held is held on
-       ``signoff/pending`` under the rcrt bench and is not written yet.
+       the rcrt bench's sound samples, both passes, and passes at every corner.
    * - S2
      - The pulse widths are ideal sources, equal at every corner, while the one-shot that makes them will
        vary with the corner. A 400 ps tap at ff_hot that delivers 280 ps leaves the bitline about 0.2 V high,
@@ -181,8 +189,8 @@ Second review
      - Each tap must be calibrated and signed off at the width that the one-shot delivers at that corner
        (simulated per corner), or the pulse must be an external one with a stated tolerance tested at both
        ends.
-     - The case holds for the plan, which has no one-shot yet, so nothing can be simulated for it now. Held on
-       ``signoff/pending`` under the rcrt bench and calibration. Not written yet.
+     - The case holds for the plan, which had no one-shot then. The shmoo and sign-off run every tap through
+       the drawn one-shot at every corner, and the bench prints t_pulse_ps on RWL0 (``doc/detection.md``).
 
 Review of the RCRT periphery change
 -----------------------------------
@@ -203,8 +211,9 @@ Review of the RCRT periphery change
      - serious
      - The inverse pass writes the cell 1 then 0 and takes its figure and the pre-stress check in the
        inverted sense.
-     - A bench case with the open in the QB-side pull-up that the inverse pass must flip, and good_held
-       printing the lower of the two passes. Both come with the rcrt bench and are not written yet.
+     - ``tests/test_rcrt.py``::test_inverse_pass_stresses_the_qb_side (the open in the QB-side pull-up at tt, code 4, tap 3:
+       the inverse pass flips the cell and the code pass does not) and
+       ``test_sound_hold_is_the_lower_pass_in_both_orders``.
    * - P2
      - With the first sizing at ss_cold the weak cell reached the 500 mV bar at about 300 ps of pulse (BL
        0.358 V), where one sound sample of seeds 1 to 40 flipped at BL 0.345 V. No tap or code could pass
@@ -216,37 +225,39 @@ Review of the RCRT periphery change
        a held bitline: the first sizing flips at 0.40 V weak against 0.34 V sound at ss_cold, 10 mV of
        contrast after the 50 mV guard band. The chosen sizing has 60 mV there and 140 to 260 mV at the
        other corners. ``tests/test_contrast.py`` compares the flip levels with the DC write trip and with
-       single-copy transients at tt. weak_detected and good_held come with the rcrt bench and are not run
-       yet.
+       single-copy transients at tt. weak_detected and good_held pass at every corner on extraction.
    * - P3
      - One full rcrt sequence took 12.7 s of CPU, so 200 sound samples would take 45 to 56 minutes of CI on
        2 cores.
      - serious
      - Sound samples run in a short form (states by ``.ic``, both passes in one process). CI time is
        measured when the bench lands, before the 200 samples are switched on.
-     - The CI time in the README and the rcrt bench's run-time benchmark. Not written yet.
+     - One sound sample takes 8.4 CPU seconds on average (``doc/detection.md``), and the CI time is in the
+       README.
    * - P4
      - Reading back the ratio cells before the stress needs the bitlines precharged or driven, which replaces
        the ratio levels, so weak_detected fails at every corner and good_held passes without meaning.
      - serious
      - ratio_upsets is probed on the ratio cells' internal nodes after the pulse and after the stress.
-     - The ratio_upsets row and the bench's bitline figures before the cell's wordline rises. Not written
-       yet.
+     - The ratio_upsets row and the bench's bitline figures before the cell's wordline rises.
+       ``tests/test_rcrt.py::test_ratio_upsets_after_the_pulse_and_after_the_stress``.
    * - p1
      - Calibration was given as fewer runs than it needs.
      - minor
      - About 1,160 runs with both passes in one process, about 4 CPU-hours, outside CI.
-     - The calibration's run log. Not written yet.
+     - The shmoo's run times in ``doc/detection.md``. The 40-sample calibration comes with the next part of
+       the calibration and is not written yet.
    * - p2
      - A setting's verdict changes with the seed set (at ss_cold one flip in seeds 1 to 20, none in 21 to 40).
      - minor
      - Calibration draws exactly sign-off's samples (as R3).
-     - Final calibration pass through ``signoff sim``. Not written yet.
+     - The shmoo runs through ``signoff sim``, and good_held judges sign-off's own samples. The 40-sample
+       calibration pass is not written yet.
    * - p3
      - Calibration needs nominal runs of both the weak and the sound cell.
      - minor
      - The cell under test is chosen by an explicit parameter.
-     - rcrt bench. Not written yet. The contrast deck already takes the kind of cell as an argument.
+     - The parameter ``sound`` of the rcrt bench (``tests/test_rcrt.py::test_seed_chooses_the_cut``).
 
 Cases that held: ``m = 56`` on the kit's nfet_01v8_lvt multiplies its capacitance while ``mult = 56`` does
 not (to be caught by the bitline load test of R1), the leakage of the load devices is harmless, the ideal-pulse
@@ -287,8 +298,9 @@ blocks were signed off, with schematic-level runs of the committed sizing.
      - serious
      - The pair is kept at 1.0/0.35, because a wider pair leaks more into the floating bitlines (b1). The
        precharge time is a design value of at least 13 ns at ss_cold, and the rcrt bench checks that both
-       bitlines are within 5 mV of VDD when PREB rises.
-     - rcrt bench. Not written yet.
+       bitlines are within 10 mV of VDD when PREB rises (the plan's figure).
+     - The precharge time is 15 ns. ``tests/test_rcrt.py::test_precharge_check_of_both_levels`` (9.9 and
+       10.1 mV on either side) and ``test_garbled_codes_file_fails`` (12.99 ns).
    * - B3
      - A sign test with no threshold judged a cell whose access devices never turn on by microvolts of solver
        noise. At ff_hot such a cell read 1 correctly in the all-1 pattern (+0.115 mV), so it failed only one
@@ -304,14 +316,15 @@ blocks were signed off, with schematic-level runs of the committed sizing.
        a 4 um pair would leak 1.66 uA.
      - minor
      - The pair stays narrow. The leakage is part of the drawn column, so calibration sees it.
-     - The rcrt bench prints the bitline levels at the start and the end of the stress. Not written yet.
+     - The rcrt bench prints bl_end and blb_end, and the stress sweep in ``doc/detection.md`` gives the rise
+       at ff_hot (12 to 26 mV in the chosen 5 ns).
    * - b2
      - rcrt_column brings the pulse input out as a port, so a bench could drive the test pulse from a source.
      - minor
      - The port gives way to TRIG, T0 and T1 once the one-shot is placed inside. No detection figure is taken
        with the pulse driven by a source.
      - ``tests/test_blocks.py``: rcrt_column's ports are TRIG, T0 and T1 with no pulse port, in its schematic,
-       its layout and ``signoff/sram6t.toml``. The rcrt bench, not written yet, takes its pulse from them.
+       its layout and ``signoff/sram6t.toml``. The rcrt bench takes its pulse from them.
 
 Cases that held: the NOR gate's widening tracked the cell's read current over the corners, input edges of 30 to
 100 ps change the width by 16 ps or less, the netlists repeat their instances and carry no ideal element, a 1.5 ns
@@ -379,7 +392,7 @@ schematic.
        fourfold scaling of every device of the first design gave 1.4%, at four times the area. The spread must
        enter the margin of the calibration, which runs the sound samples with the whole column's mismatch.
      - The pulse_spread stretch row (sigma/mean of the tap 3 width over 40 samples at ss_cold, aim 3%). The
-       rcrt bench and the calibration, not written yet.
+       rcrt bench's sound samples, which carry the column's mismatch, held at every corner.
    * - o1
      - The skewed chain recovered slowly after TRIG fell, 3.0 to 5.9 ns, so a rising edge 2 to 4 ns after a
        falling one gave no pulse or a short one at ss_cold.
@@ -395,7 +408,7 @@ schematic.
      - minor
      - The bench stays as the issue gives it. ``doc/oneshot.md`` gives the RWL widths next to the bench's.
      - ``tests/test_oneshot.py::test_rwl_width_in_the_column_follows_the_bench`` (taps 0 and 3 at tt within 8%).
-       The rcrt bench prints t_pulse_ps on RWL0, not written yet.
+       The rcrt bench prints t_pulse_ps on RWL0.
    * - O4
      - Found on the first layout, not by the reviewer. Extraction made every pulse longer than on the schematic,
        by 34% at tt (tap 0 480 against 358 ps) and by 51% at ss_cold, whose corner also takes the high wire
@@ -421,3 +434,133 @@ Cases that held: codes 2 to 6 upset no ratio cell at any tap and corner, and non
 ss_cold upset one. Width times read current stayed within 0.87 to 1.07 of tt. There was no pulse on a falling edge
 or on a tap change with TRIG low, a 0.5 ns low glitch on TRIG while it is high gave no second pulse, and the width
 did not depend on TRIG staying high for 3 to 6 ns.
+
+
+Review of the detection plan
+----------------------------
+
+The detection part of the plan was revised after the one-shot landed: the pick goes by guards within a code, and
+t_stress is a swept design value. The reviewer worked cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A corner without a holding setting, or a weak cell that fails its write, leaves runs without a figure, and
+       ``signoff run`` then voids weak_detected, ratio_upsets and good_held at every corner.
+     - serious
+     - Every run prints every figure. A miss is recorded in ``calibration/codes.toml`` with its nearest setting
+       and the bench runs it. A weak cell caught by the write prints a failing ``weak_flip``. Only a corner
+       missing from the file is an error.
+     - ``tests/test_rcrt.py``: ``test_one_corner_missing_keeps_the_others`` (``signoff sim`` at tt and fs_cold
+       with fs_cold recorded as a miss: both corners keep their weak_detected and ratio_upsets figures),
+       ``test_miss_entry_runs_its_nearest_setting`` and
+       ``test_weak_cut_caught_by_the_write_prints_a_failing_flip``.
+   * - D2
+     - At ff_hot the off precharge pair leaks into the floating bitlines, so the level from which the weak cell
+       regenerates rises during the stress. A 50 ns stress would detect at no tap of code 4.
+     - serious
+     - The bench prints bl_end and blb_end. t_stress was swept at ss_cold and ff_hot, and the shortest that
+       decides the weak cell at ss_cold, 5 ns, was taken.
+     - The sweep in ``doc/detection.md``: at ff_hot code 4 tap 3 flips at 5 and 10 ns and holds at 20 and
+       50 ns, and BL rises by 12 to 26 mV in 5 ns where the weak cell holds. The precharge pair was kept.
+   * - d1
+     - The calibration budget was about half of what the runs need.
+     - minor
+     - The budget says 7 to 8 CPU-hours.
+     - The nominal shmoo took 3,580 CPU seconds (``doc/detection.md``). The 40-sample part is not written yet.
+   * - d2
+     - ``reset`` after ``alterparam`` may read the kit models again, so the short form pays the start-up twice.
+     - minor
+     - The cost of one sample is measured before the bench lands.
+     - 8.4 CPU seconds a sample over the 200 sign-off samples (``doc/detection.md``).
+   * - d3
+     - The 200 sound samples run in every ``signoff run`` from the day the bench exists.
+     - minor
+     - Their cost must fit CI at once.
+     - The CI time in the README.
+   * - d4
+     - The hand estimate of the chosen setting must use the weak cell's flip level at the chosen code.
+     - minor
+     - The estimate takes the flip level from the end-of-stress levels of the shmoo at that code.
+     - ``tests/test_rcrt.py::test_nominal_setting_at_tt_against_hand``.
+   * - d5
+     - A match on bare Q and QB can find the standalone bitcell's pull-up in the netlist that sign-off hands
+       over.
+     - minor
+     - Defect insertion matches the cell's own flattened nets inside rcrt_column only.
+     - ``tests/test_defects.py`` with the decoy netlist (``bitcell_decoy``). The netlist that ``signoff sim``
+       hands the bench holds only rcrt_column today, so the case is covered by the test alone.
+
+
+Review of the rcrt bench
+------------------------
+
+Before the bench was built, one reviewer who had no part in it was given the requirements and the plan, and worked
+cases with schematic-level simulations of trial sizes of its own (``/tmp`` decks, not kept).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A trial short form of 232 devices took 21.8 s of CPU a sample at tt (24.1 s at ff_hot), so 200 samples,
+       the 10 full runs and the other benches would come to about 48 minutes on two cores.
+     - serious
+     - The sample's cost was measured on the extracted column before the bench was switched on: the short form
+       is 31 ns a pass with the step capped at 100 ps, and one sample takes 8.4 CPU seconds.
+     - ``doc/detection.md`` (run time) and the CI time in the README.
+   * - V2
+     - The off precharge pair leaks 607 nA at 0.3 V at ff_hot, about 5 mV/ns on 100 fF, so BL rises by 50 to
+       250 mV over stresses of 10 to 50 ns, past the plan's 30 mV.
+     - serious
+     - Not redrawn. The 5 ns stress keeps the rise at 12 to 26 mV on the extracted column where the weak cell
+       holds.
+     - The stress sweep in ``doc/detection.md`` and bl_end at every corner.
+   * - V3
+     - ``alterparam`` and ``reset`` keep a mismatch sample only when its seed is ``.option seed``. With
+       ``setseed`` or ``set rndseed`` each pass draws a new sample, and a test of one sample run twice still
+       passes.
+     - serious
+     - The bench includes signoff's header, which sets ``.option seed``.
+     - ``tests/test_rcrt.py::test_mismatch_sample_is_kept_across_reset`` (a copy of the deck whose second pass
+       repeats the first gives equal figures, and another seed a different BL level).
+   * - V4
+     - The taps at ss_cold step by less than the 6 to 11% stated (917 to 1054 ps over three steps).
+     - minor
+     - The widths of each corner are tabulated with the settings.
+     - ``doc/detection.md``: 915, 968, 991 and 1054 ps at ss_cold, a 2.4% step from tap 1 to tap 2 against a
+       3.3% sigma. ss_cold's chosen tap has no weak-side guard.
+   * - V5
+     - Counting a "none" guard as held makes tap 0 win with no weak-side margin.
+     - minor
+     - "none" counts as not held. The pick ranks by the number of guards held, then the lower code, then the
+       shorter tap.
+     - ``tests/test_calibrate.py`` (candidates only at tap 0 and only at tap 3, two guards against a lower
+       code with one).
+   * - V6
+     - One code can give four candidates, so the 40-sample runs may be two to four times the budget.
+     - minor
+     - Left to the 40-sample calibration, which is not written yet.
+     - None yet.
+   * - V7
+     - The nominal sound cell held at every width at code 4 in the plan's probe, while 2 of 20 seeds flipped
+       at ss_cold, so the nominal stand-in says least at code 4.
+     - minor
+     - The code 4 settings (tt, ss_cold and sf_hot) are named as resting on the 40 sign-off samples.
+     - good_held at every corner: all 200 samples held at the chosen settings (``doc/detection.md``).
+
+Cases that held: the 1.0/0.35 precharge pair charges 130 fF within 10 mV in 9.2 ns at ss_cold, ``m = 56`` on the
+kit's nfet scales its current 56 times, the load devices leak 17 nA at ff_hot, a weak cell keeps Q within 5 mV of
+VDD through the open at every corner, and ``.ic`` values set by a parameter switch correctly between the passes.

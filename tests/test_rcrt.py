@@ -1,0 +1,386 @@
+import csv
+import math
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from buds import blocks, corners, defects, ngspice, rcrt, search, sizing
+
+CASES = Path(__file__).parent / "cases" / "rcrt"
+EXTRACTION = sizing.ROOT / "build" / "extracted" / "rcrt_column.spice"
+VDD = 1.2
+TIMES = {"write_ns": 20.0, "settle_ns": 60.0, "precharge_ns": 15.0, "stress_ns": 20.0, "read_ns": 5.0}
+
+
+def codes_text(corners_text="[corners.tt]\ncode = 4\ntap = 1\n", **times):
+    merged = TIMES | times
+    return "[times]\n" + "".join(f"{key} = {value}\n" for key, value in merged.items()) + "\n" + corners_text
+
+
+def write_codes(tmp_path, text):
+    path = tmp_path / "codes.toml"
+    path.write_text(text)
+    return path
+
+
+def measures(code=4, sound=False, cut=(1.2, 0.0), pre=(1.2, 0.0), ratio_flips=(), precharge=1.2, rwl=0.0):
+    """Measure values of a run whose CUT ends at cut = (Q, QB) of the code pass and starts the stress at pre, and
+    whose ratio cells listed in ratio_flips as (pass, row, when) changed sense."""
+    values = {}
+    for inverse in ([0, 1] if sound else [0]):
+        prefix = f"p{inverse}_"
+        swap = (lambda pair: pair[::-1]) if inverse else (lambda pair: pair)
+        q, qb = swap(pre)
+        values |= {f"{prefix}pulse_cut_q": q, f"{prefix}pulse_cut_qb": qb}
+        q, qb = swap(cut)
+        values |= {f"{prefix}end_cut_q": q, f"{prefix}end_cut_qb": qb, f"{prefix}stress_end_cut_q": q,
+                   f"{prefix}stress_end_cut_qb": qb}
+        values |= {f"{prefix}q_probe": -130e-15 * VDD, f"{prefix}pre_bl": precharge, f"{prefix}pre_blb": precharge,
+                   f"{prefix}t_pulse": 524e-12, f"{prefix}bl_level": 0.45, f"{prefix}blb_level": 0.40,
+                   f"{prefix}bl_end": 0.50, f"{prefix}blb_end": 0.01}
+        for row in range(blocks.ROWS):
+            values[f"{prefix}pulse_rwl{row}"] = rwl
+            expected = -1 if rcrt.ratio_zero(row, code, inverse) else 1
+            for when in ("pulse", "end", "written"):
+                if when == "written" and sound:
+                    continue
+                sense = -expected if (inverse, row, when) in ratio_flips else expected
+                values[f"{prefix}{when}_ratio{row}_q"] = VDD if sense > 0 else 0.0
+                values[f"{prefix}{when}_ratio{row}_qb"] = 0.0 if sense > 0 else VDD
+    return values
+
+
+def figures(values, sound=False, code=4):
+    return rcrt.figures(values, rcrt.Setting(code, 1, TIMES), sound, VDD)
+
+
+# CODES FILE
+def test_codes_file_is_read(tmp_path):
+    path = write_codes(tmp_path, codes_text())
+    assert rcrt.setting("tt", path) == rcrt.Setting(4, 1, TIMES)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[times\n", "codes.toml"),
+    (codes_text().replace("read_ns = 5.0\n", ""), "no read_ns"),
+    (codes_text(stress_ns=0), "stress_ns = 0.0 must be positive"),
+    (codes_text(precharge_ns=12.99), "precharge_ns = 12.99 is under 13.0 ns"),
+    (codes_text(stress_ns="'20'"), "is no number"),
+    (codes_text(extra_ns=3), "unknown times extra_ns"),
+    (codes_text("[corners.tt]\ncode = 9\ntap = 1\n"), "code 9 is outside 0 to 8"),
+    (codes_text("[corners.tt]\ncode = -1\ntap = 1\n"), "code -1 is outside"),
+    (codes_text("[corners.tt]\ncode = 4\ntap = 4\n"), "tap 4 is outside 0 to 3"),
+    (codes_text("[corners.tt]\ncode = 4.5\ntap = 1\n"), "no whole number"),
+    (codes_text("[corners.tt]\ncode = 4\n"), "has no tap"),
+    (codes_text("[corners.tt]\ncode = 4\ntap = 1\nwidth = 3\n"), "unknown keys width"),
+    (codes_text("[corners.tt]\ncode = 4\ntap = 1\nmiss = ''\n"), "miss must be a reason"),
+    (codes_text("[corners]\ntt = 3\n"), "corner tt is no table"),
+])
+def test_garbled_codes_file_fails(tmp_path, text, message):
+    with pytest.raises(rcrt.BenchError, match=message):
+        rcrt.setting("tt", write_codes(tmp_path, text))
+
+
+def test_least_precharge_is_taken(tmp_path):
+    assert rcrt.setting("tt", write_codes(tmp_path, codes_text(precharge_ns=13))).times["precharge_ns"] == 13
+
+
+def test_missing_codes_file_fails(tmp_path):
+    with pytest.raises(rcrt.BenchError, match="no codes file"):
+        rcrt.setting("tt", tmp_path / "codes.toml")
+
+
+def test_corner_absent_from_the_file_fails(tmp_path):
+    with pytest.raises(rcrt.BenchError, match="no setting for corner ss_cold; the file has tt"):
+        rcrt.setting("ss_cold", write_codes(tmp_path, codes_text()))
+
+
+def test_miss_entry_runs_its_nearest_setting(tmp_path):
+    text = codes_text("[corners.ss_cold]\ncode = 6\ntap = 3\nmiss = 'no holding candidate'\n")
+    assert rcrt.setting("ss_cold", write_codes(tmp_path, text)) == rcrt.Setting(6, 3, TIMES, "no holding candidate")
+
+
+def test_parameters_take_the_place_of_the_file(tmp_path):
+    path = write_codes(tmp_path, codes_text())
+    found = rcrt.setting("ss_cold", path, {"code": 7.0, "tap": 2.0, "stress_ns": 10.0})
+    assert (found.code, found.tap, found.times["stress_ns"]) == (7, 2, 10.0)
+    with pytest.raises(rcrt.BenchError, match="code and tap must be given together"):
+        rcrt.setting("tt", path, {"code": 7.0})
+    with pytest.raises(rcrt.BenchError, match="code 9 is outside"):
+        rcrt.setting("tt", path, {"code": 9.0, "tap": 0.0})
+    with pytest.raises(rcrt.BenchError, match="precharge_ns = 12.0 is under"):
+        rcrt.setting("tt", path, {"precharge_ns": 12.0})
+
+
+# ENVIRONMENT
+def signoff_variables(tmp_path, **changes):
+    variables = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_SEED": "",
+                 "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                 "SIGNOFF_R_OPEN": "10000000.0", "SIGNOFF_ROWS": "128"}
+    return {key: value for key, value in (variables | changes).items() if value is not None}
+
+
+def test_seed_chooses_the_cut(tmp_path):
+    assert rcrt.environment(signoff_variables(tmp_path))[-1] is False
+    assert rcrt.environment(signoff_variables(tmp_path, SIGNOFF_SEED="3"))[-1] is True
+    assert rcrt.environment(signoff_variables(tmp_path, SIGNOFF_SEED="3", SIGNOFF_SOUND="0.0"))[-1] is False
+    assert rcrt.environment(signoff_variables(tmp_path, SIGNOFF_SOUND="1.0"))[-1] is True
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"SIGNOFF_SOUND": "2"}, "sound = 2 must be 0"),
+    ({"SIGNOFF_VDD": "high"}, "SIGNOFF_VDD = 'high' is no number"),
+    ({"SIGNOFF_ROWS": "127.5"}, "SIGNOFF_ROWS = 127.5 is no whole number"),
+    ({"SIGNOFF_HEADER": None}, "SIGNOFF_HEADER not set"),
+    ({"SIGNOFF_CODE": "four"}, "SIGNOFF_CODE = 'four' is no number"),
+])
+def test_garbled_environment_fails(tmp_path, changes, message):
+    with pytest.raises(rcrt.BenchError, match=message):
+        rcrt.environment(signoff_variables(tmp_path, **changes))
+
+
+# READING AND VERDICTS
+def test_weak_cut_that_flipped():
+    found = figures(measures(cut=(0.0, 1.2)))
+    assert found["weak_flip"] == pytest.approx(1200) and rcrt.outcome(found["weak_flip"]) == "pass"
+    assert (found["ratio_upsets"], found["c_bitline_ff"], found["t_pulse_ps"]) == (0, pytest.approx(130), 524)
+    assert (found["bl_level"], found["blb_level"], found["bl_end"], found["blb_end"]) == pytest.approx((450, 400, 500, 10))
+
+
+@pytest.mark.parametrize("value, verdict", [(500, "pass"), (499.9, "undecided"), (-499.9, "undecided"),
+                                            (-500, "fail"), (0, "undecided")])
+def test_outcome_against_the_bars(value, verdict):
+    assert rcrt.outcome(value) == verdict
+
+
+def test_outcome_of_no_number_fails():
+    with pytest.raises(rcrt.BenchError):
+        rcrt.outcome(math.nan)
+
+
+def test_undecided_weak_cut():
+    found = figures(measures(cut=(0.45, 0.75)))
+    assert found["weak_flip"] == pytest.approx(300) and rcrt.outcome(found["weak_flip"]) == "undecided"
+
+
+def test_weak_cut_caught_by_the_write_prints_a_failing_flip():
+    # Q only reached 0.7 V against 0.5 V on QB, and the stress then flipped the cell.
+    found = figures(measures(cut=(0.0, 1.2), pre=(0.7, 0.5)))
+    assert found["pre_stress"] == pytest.approx(200)
+    assert found["weak_flip"] == pytest.approx(200) and rcrt.outcome(found["weak_flip"]) != "pass"
+
+
+def test_weak_cut_never_written_fails_with_a_number():
+    found = figures(measures(cut=(0.0, 1.2), pre=(0.0, 1.2)))
+    assert found["weak_flip"] == pytest.approx(-1200)
+
+
+def test_written_weak_cut_keeps_its_flip():
+    assert figures(measures(cut=(0.0, 1.2), pre=(1.2, 0.55)))["weak_flip"] == pytest.approx(1200)
+
+
+@pytest.mark.parametrize("pre", [(0.7, 0.3), (0.3, 0.7)])
+def test_sound_cut_not_written_fails(pre):
+    with pytest.raises(rcrt.BenchError, match="sound CUT was not written"):
+        figures(measures(sound=True, pre=pre), sound=True)
+
+
+def test_sound_hold_is_the_lower_pass_in_both_orders():
+    for low in (0, 1):
+        values = measures(sound=True)
+        # 600 mV in the sense of the data written, against 1200 mV in the other pass
+        values[f"p{low}_end_cut_q"], values[f"p{low}_end_cut_qb"] = (0.9, 0.3) if low == 0 else (0.3, 0.9)
+        assert figures(values, sound=True)["good_hold"] == pytest.approx(600), low
+
+
+@pytest.mark.parametrize("flips, upsets", [
+    ({(0, 2, "pulse")}, 1),
+    ({(0, 6, "end")}, 1),
+    ({(0, 2, "pulse"), (0, 2, "end")}, 1),
+    ({(0, 2, "pulse"), (0, 5, "end")}, 2),
+])
+def test_ratio_upsets_after_the_pulse_and_after_the_stress(flips, upsets):
+    assert figures(measures(ratio_flips=flips))["ratio_upsets"] == upsets
+
+
+def test_ratio_upsets_take_the_worse_pass_in_both_orders():
+    one = {(0, 1, "pulse"), (1, 4, "end"), (1, 5, "end")}
+    other = {(1, 1, "pulse"), (0, 4, "end"), (0, 5, "end")}
+    assert figures(measures(sound=True, ratio_flips=one), sound=True)["ratio_upsets"] == 2
+    assert figures(measures(sound=True, ratio_flips=other), sound=True)["ratio_upsets"] == 2
+
+
+@pytest.mark.parametrize("precharge, fails", [(1.2 - 0.0099, False), (1.2 - 0.0101, True), (1.2 + 0.0101, True)])
+def test_precharge_check_of_both_levels(precharge, fails):
+    values = measures(precharge=precharge)
+    if fails:
+        with pytest.raises(rcrt.BenchError, match="from VDD at the end of the precharge"):
+            figures(values)
+    else:
+        figures(values)
+
+
+def test_ratio_wordline_still_high_fails():
+    with pytest.raises(rcrt.BenchError, match="RWL0 is at 0.130 V"):
+        figures(measures(rwl=0.13))
+    figures(measures(rwl=0.11))
+
+
+def test_ratio_code_not_written_fails():
+    values = measures()
+    values["p0_written_ratio3_q"], values["p0_written_ratio3_qb"] = 1.2, 0.0
+    with pytest.raises(rcrt.BenchError, match="ratio cell 3 does not hold code 4"):
+        figures(values)
+
+
+def test_missing_measure_fails():
+    values = measures()
+    del values["p0_bl_end"]
+    with pytest.raises(rcrt.BenchError, match="no measure p0_bl_end"):
+        figures(values)
+
+
+# SEQUENCE
+def test_full_sequence_order():
+    setting = rcrt.Setting(3, 2, TIMES)
+    line = rcrt.timeline(setting, short=False)
+    marks = line.marks
+    assert marks["written"] + TIMES["settle_ns"] < marks["release"] - TIMES["precharge_ns"] + 1
+    assert marks["release"] < marks["trig"] < marks["stress"]
+    assert marks["stress_end"] - marks["stress"] == pytest.approx(TIMES["stress_ns"])
+    assert marks["end"] - marks["stress_end"] == pytest.approx(TIMES["read_ns"] + rcrt.EDGE_NS)
+    # rows 0 to 2 written as zeros with BL low, and the CUT written 0 then 1 on WL0
+    rises = [time for time, level in line.points["rwlin0"] if level == 1.0]
+    assert rises and all(rcrt.ratio_zero(row, 3, False) == (row < 3) for row in range(blocks.ROWS))
+    assert [level for _, level in line.points["wl0"]].count(1.0) == 6
+
+
+def test_short_form_has_no_writes():
+    line = rcrt.timeline(rcrt.Setting(3, 2, TIMES), short=True)
+    assert "written" not in line.marks and "rwlin0" not in line.points
+    assert [level for _, level in line.points["wl0"]].count(1.0) == 2
+
+
+# RUNS
+@pytest.fixture(scope="module")
+def extraction():
+    if not EXTRACTION.is_file():
+        pytest.fail(f"no {EXTRACTION}; run make extract")
+    return EXTRACTION.read_text()
+
+
+def header(folder, corner_name):
+    path = Path(folder) / "header.spice"
+    path.write_text("\n".join(corners.model_lines(corners.get(corner_name))) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def sound_tt(tmp_path_factory, extraction):
+    folder = tmp_path_factory.mktemp("sound_tt")
+    setting = rcrt.Setting(4, 3, TIMES)
+    result = rcrt.simulate(setting, header(folder, "tt"), extraction, folder, VDD, 128, 1e7, weak=False, short=True)
+    return result, rcrt.figures(result.values, setting, True, VDD)
+
+
+def test_bitline_load_against_hand_estimate(sound_tt, extraction):
+    _, found = sound_tt
+    estimate = defects.estimate_bitline_ff(defects.bitline_load(extraction, 128), 128)["bl"]
+    assert found["c_bitline_ff"] == pytest.approx(estimate, rel=0.25)
+
+
+def test_inverse_pass_stresses_the_qb_side(tmp_path, extraction):
+    """The open in the QB-side pull-up: the inverse pass, which writes QB = 1 against the low BLB, flips the CUT,
+    and the code pass does not."""
+    setting = rcrt.Setting(4, 3, TIMES)
+    result = rcrt.simulate(setting, header(tmp_path, "tt"), extraction, tmp_path, VDD, 128, 1e7, weak=True,
+                           short=True, side="qb")
+    pre, hold = rcrt.senses(result.values, [0, 1])
+    assert min(pre) >= rcrt.BAR_MV
+    assert rcrt.outcome(hold[0]) == "pass" and rcrt.outcome(hold[1]) == "fail"
+
+
+def test_one_corner_missing_keeps_the_others(tmp_path):
+    """D1: a corner recorded as a miss runs its nearest setting and prints every figure, and the other corners keep
+    theirs."""
+    codes = write_codes(tmp_path, codes_text("[corners.tt]\ncode = 4\ntap = 3\n\n[corners.fs_cold]\ncode = 0\ntap = 0\n"
+                                             "miss = 'a deliberate miss for the test'\n"))
+    out = tmp_path / "signoff"
+    environment = dict(os.environ, BUDS_CODES=str(codes))
+    done = subprocess.run(["signoff", "sim", "signoff/sram6t.toml", "rcrt", "--corner", "tt,fs_cold", "--samples", "0",
+                           "--at", "r_open=1e7", "-j", "2", "--out", str(out)], cwd=sizing.ROOT, env=environment,
+                          capture_output=True, text=True, timeout=1800)
+    # signoff sim exits 1 for the missed row; every run must still have given its figures
+    assert "gave no value" not in done.stdout and (out / "spec" / "values.csv").is_file(), done.stdout + done.stderr
+    rows = list(csv.DictReader((out / "spec" / "values.csv").open()))
+    where = {row["where"].split()[0]: float(row["value"]) for row in rows if row["row"] == "weak_detected"}
+    assert set(where) == {"tt", "fs_cold"}
+    assert rcrt.outcome(where["fs_cold"]) != "pass"
+    assert {row["where"].split()[0] for row in rows if row["row"] == "ratio_upsets"} == {"tt", "fs_cold"}
+
+
+def seeded_run(folder, extraction, seed, repeat):
+    """Values of a short-form deck at tt for one mismatch seed; with repeat, a copy of the deck whose second pass,
+    after alterparam and reset, runs the code pass again."""
+    folder.mkdir()
+    column = folder / "column.spice"
+    column.write_text(extraction)
+    path = folder / "header.spice"
+    path.write_text("\n".join(corners.model_lines(corners.get("tt"), seed=seed)) + "\n")
+    body, _ = rcrt.deck(rcrt.Setting(4, 3, TIMES), path, column, defects.bitline_load(extraction, 128).lines, VDD,
+                        short=True)
+    if repeat:
+        body = body.replace("alterparam inverse=1", "alterparam inverse=0")
+    return ngspice.run(f"seed {seed}", body, folder / "run").values
+
+
+def test_mismatch_sample_is_kept_across_reset(tmp_path, extraction):
+    values = seeded_run(tmp_path / "three", extraction, 3, repeat=True)
+    first = {name[3:]: value for name, value in values.items() if name.startswith("p0_")}
+    second = {name[3:]: value for name, value in values.items() if name.startswith("p1_")}
+    assert first and first == second
+    other = seeded_run(tmp_path / "four", extraction, 4, repeat=False)
+    assert other["p0_bl_level"] != values["p0_bl_level"]
+
+
+# HAND ESTIMATE OF THE CHOSEN SETTING
+def shmoo_rows(corner_name):
+    """{(code, tap): figures} of the committed shmoo's weak runs at a corner."""
+    lines = [line for line in (sizing.ROOT / "calibration" / "shmoo.csv").read_text().splitlines()
+             if not line.startswith("#")]
+    found = {}
+    for row in csv.DictReader(lines):
+        if row["corner"] == corner_name and row["sound"] == "0" and row["result"] == "ok":
+            found[int(row["code"]), int(row["tap"])] = {name: float(value) for name, value in row.items()
+                                                        if name in rcrt.FIGURES}
+    return found
+
+
+def test_nominal_setting_at_tt_against_hand(tmp_path):
+    """The bitline level per code is k cells of read current for the width on RWL0 on the bitline capacitance, and
+    the chosen tap must bring BL, with its rise during the stress, below the weak CUT's flip level at the code."""
+    corner = corners.get("tt")
+    read_ua = ngspice.run("iread", search.bench_deck("iread", sizing.load(), corner), tmp_path / "iread",
+                          expected=("read_current",)).values["read_current"]
+    chosen = rcrt.read_codes(rcrt.CODES_FILE)[1]["tt"]
+    shmoo = shmoo_rows("tt")
+    vdd_mv = 1e3 * corner.vdd
+
+    def drop_mv(cells, figures):
+        return cells * read_ua * figures["t_pulse_ps"] / figures["c_bitline_ff"]
+
+    # both bitlines at the chosen setting, and BL over BLB at a lower code, where a swap would show
+    here = shmoo[chosen.code, chosen.tap]
+    assert vdd_mv - here["bl_level"] == pytest.approx(drop_mv(chosen.code, here), rel=0.3)
+    assert vdd_mv - here["blb_level"] == pytest.approx(drop_mv(blocks.ROWS - chosen.code, here), rel=0.3)
+    lower = shmoo[2, chosen.tap]
+    assert vdd_mv - lower["bl_level"] == pytest.approx(drop_mv(2, lower), rel=0.3)
+    assert lower["blb_level"] < lower["bl_level"]
+
+    held = [figures["bl_end"] for (code, _), figures in shmoo.items()
+            if code == chosen.code and rcrt.outcome(figures["weak_flip"]) != "pass"]
+    assert held, "the weak CUT flips at every tap of the chosen code, so no flip level can be taken"
+    rise_mv = here["bl_end"] - here["bl_level"]
+    assert vdd_mv - drop_mv(chosen.code, here) + rise_mv < min(held)

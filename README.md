@@ -8,7 +8,8 @@ the floating bitlines that are then applied to the cell under test.
 
 The blocks that sign-off judges are the bitcell (`doc/bitcell.md`), the 8-cell ratio group `ratio8`, the 8x8 array
 `array8x8`, the RCRT column `rcrt_column` and its ratio wordline driver `rwl_driver` (`doc/arrays.md`), and the
-column's test one-shot `oneshot` (`doc/oneshot.md`).
+column's test one-shot `oneshot` (`doc/oneshot.md`). The weak-cell test runs on the extracted column in the `rcrt`
+bench, and its ratio code and tap are calibrated per corner (`doc/detection.md`).
 
 The sizes are kept in `design/sizing.toml`, which the sizing search writes (`doc/search.md`). The schematics are
 drawn in xschem, the layouts are drawn by our own klayout.db scripts under the logic rules, and the benches are
@@ -19,8 +20,8 @@ ngspice decks. Every block is judged by `signoff` after extraction at the five c
 
 | command | what it does |
 | --- | --- |
-| `make` | the main job: installs the Python packages, runs the sizing search (once in a fresh `build/`), builds the netlists and layouts, extracts them and runs the sign-off |
-| `make test` | installs the Python packages and runs the tests |
+| `make` | the main job: installs the Python packages, runs the sizing search and the shmoo (each once in a fresh `build/`), builds the netlists and layouts, extracts them and runs the sign-off |
+| `make test` | installs the Python packages, extracts the layouts and runs the tests |
 
 Other targets: `make size` runs the sizing search again and rewrites `design/sizing.toml`, `make netlists`, `make
 layout`, `make extract` and `make signoff`. The search takes `SEARCH_EVALUATIONS` (300), `SEARCH_SEED` (1) and
@@ -28,7 +29,9 @@ layout`, `make extract` and `make signoff`. The search takes `SEARCH_EVALUATIONS
 committed sizing. On a clean clone with 2 cores (`make size WORKERS=2`) 300 evaluations took 52 minutes at commit
 cb1a405, and 22 minutes with five runs at once on an 8-core machine. It starts from `design/start.toml`, the first
 sizing from the hand equations, which `make start` writes again. `python3 -m buds.oneshot` runs every ratio code at
-every one-shot tap on the schematic column and prints the bitline levels (`doc/oneshot.md`).
+every one-shot tap on the schematic column and prints the bitline levels (`doc/oneshot.md`). `make shmoo` runs the
+rcrt bench at every code and tap at every corner through `signoff sim` and rewrites `calibration/codes.toml`, which
+the bench reads (`doc/detection.md`).
 Built files go to `build/`.
 
 ## Sign-off
