@@ -102,7 +102,7 @@ build/shmoo/settings.md:
 # Every transient deck at ss_cold as written and with a 1 ps maximum step, each figure against its tolerance, and the
 # CPU seconds of one search evaluation with and without the contrast deck's cap (doc/steps.md).
 steps: packages extract
-	$(PYTHON) -m buds.steps --workers $(WORKERS) --evaluation contrast pulse pattern ladder
+	$(PYTHON) -m buds.steps --workers $(WORKERS) --evaluation contrast pulse pattern ladder rcrt
 
 test: packages extract
 	$(PYTHON) -m pytest -q tests

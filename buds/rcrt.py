@@ -19,16 +19,21 @@ BAR_MV = 500.0
 TIME_KEYS = ("write_ns", "settle_ns", "precharge_ns", "stress_ns", "read_ns")
 PRECHARGE_MIN_NS = 13.0
 
-# Keys that calibration records beside a corner's setting, which the bench does not read
-RECORD_KEYS = {"t_pulse_ps", "bl_level_mv", "blb_level_mv", "bl_end_mv", "blb_end_mv", "weak_flip_mv",
-               "good_hold_mv", "guard_shorter", "guard_longer"}
+# Keys that calibration records beside a corner's setting, which the bench checks but does not use. A figure of a
+# failed run is recorded as nan.
+RECORD_FIGURES = {"t_pulse_ps", "bl_level_mv", "blb_level_mv", "bl_end_mv", "blb_end_mv", "weak_flip_mv",
+                  "good_hold_mv"}
+RECORD_GUARDS = {"guard_shorter", "guard_longer"}
+GUARDS = ("held", "missed", "none")
+RECORD_KEYS = RECORD_FIGURES | RECORD_GUARDS
 
 FIGURES = ("weak_flip", "good_hold", "pre_stress", "bl_level", "blb_level", "bl_end", "blb_end", "ratio_upsets",
            "c_bitline_ff", "code", "tap", "t_pulse_ps")
 
 # SEQUENCE
 # Fixed steps of the sequence in ns. The ratio and CUT writes drive the bitlines through the bench's switches, and
-# the bitlines are sampled once the longest pulse has ended (RWL0 falls about 2.3 ns after TRIG at ss_cold, tap 1).
+# the bitlines are sampled once the longest pulse has ended (RWL0 rises 1.3 ns after TRIG at ss_cold, and tap 3
+# is 1.05 ns wide there).
 EDGE_NS = 0.05
 PROBE_NS = (0.2, 1.2)
 RATIO_WRITE_NS = 2.0
@@ -139,6 +144,12 @@ def read_codes(path):
         miss = entry.get("miss")
         if miss is not None and (not isinstance(miss, str) or not miss.strip()):
             raise BenchError(f"{source}: miss must be a reason in words")
+        for key in RECORD_FIGURES & set(entry):
+            if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float)):
+                raise BenchError(f"{source}: {key} = {entry[key]!r} is no number")
+        for key in RECORD_GUARDS & set(entry):
+            if entry[key] not in GUARDS:
+                raise BenchError(f"{source}: {key} = {entry[key]!r} is not one of {', '.join(GUARDS)}")
         corners[name] = Setting(code, tap, times, miss)
     return times, corners
 

@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from buds import contrast, corners, ngspice, oneshot, pattern, pulse, search, sizing
+from buds import contrast, corners, defects, ngspice, oneshot, pattern, pulse, rcrt, search, sizing
 
 CORNER = "ss_cold"  # the corner of the longest steps
 REFERENCE_STEP = "1p"
@@ -23,6 +23,8 @@ TOLERANCES = {
     "pulse": {"pulses": 0, "width_tap*": 1.0, "tap_step_min": 1.0, "tap_ratio_max": 0.002},  # ps, ratio
     "pattern": {"failures": 0, "smallest_differential": 1.0},  # bits, mV
     "ladder": {"bl_end": 1e-3, "rwl_ps": 1.0},  # V, ps
+    "rcrt": {"weak_flip": 1.0, "good_hold": 1.0, "pre_stress": 1.0, "bl*": 1.0, "ratio_upsets": 0, "code": 0,
+             "tap": 0, "t_pulse_ps": 1.0, "c_bitline_ff": 0.5},  # mV, bits, ps, fF
 }
 
 _TRAN = re.compile(r"^(\s*tran\s+\S+\s+\S+)(\s+\S+\s+\S+)?\s*$", re.M | re.I)
@@ -49,10 +51,13 @@ class Difference:
 
 
 def with_max_step(deck, step=REFERENCE_STEP):
-    """The deck with the maximum step of its one `tran` line set to step, or taken out where step is None."""
+    """The deck with the maximum step of its `tran` line set to step, or taken out where step is None. A deck that
+    runs again after alterparam and reset repeats the same line."""
     found = _TRAN.findall(deck)
-    if len(found) != 1:
-        raise StepError(f"the deck has {len(found)} tran lines of the form 'tran TSTEP TSTOP [TSTART TMAX]', not one")
+    if not found:
+        raise StepError("the deck has 0 tran lines of the form 'tran TSTEP TSTOP [TSTART TMAX]', not one")
+    if len(set(found)) > 1:
+        raise StepError(f"the deck's {len(found)} tran lines differ")
     return _TRAN.sub(lambda match: match[1] + (f" 0 {step}" if step else ""), deck)
 
 
@@ -139,9 +144,34 @@ def ladder_decks(corner):
     return {"ladder": (deck, ladder_figures)}
 
 
+def rcrt_decks(corner):
+    """The rcrt bench at the corner's setting in calibration/codes.toml: the weak cell's full sequence and the sound
+    cell's short form with both passes, on the extracted column."""
+    cells = EXTRACTED / "rcrt_column.spice"
+    if not cells.is_file():
+        raise StepError(f"no {cells}; run make extract first")
+    chosen = rcrt.setting(corner.name)
+    inputs = FOLDER / "rcrt_inputs"
+    inputs.mkdir(parents=True, exist_ok=True)
+    header = inputs / "header.spice"
+    header.write_text("\n".join(corners.model_lines(corner)) + "\n")
+    netlist = cells.read_text()
+    load = defects.bitline_load(netlist, int(corner.params["rows"]))
+    decks = {}
+    for kind in ("weak", "sound"):
+        column = inputs / f"{kind}.spice"
+        column.write_text(defects.insert_open(netlist, cut=rcrt.CUT, value=f"{corner.params['r_open']:g}")
+                          if kind == "weak" else netlist)
+        deck, _ = rcrt.deck(chosen, header.resolve(), column.resolve(), load.lines, corner.vdd, short=kind == "sound")
+        decks[kind] = (deck, lambda result, sound=kind == "sound": rcrt.figures(result.values, chosen, sound,
+                                                                                 corner.vdd))
+    return decks
+
+
 LADDER_FIGURES = ("bl_end", "rwl_ps")
 EXPECTED = {"pulse": ("written",), "pattern": ("written",), "ladder": LADDER_FIGURES}
-DECKS = {"contrast": contrast_decks, "pulse": pulse_decks, "pattern": pattern_decks, "ladder": ladder_decks}
+DECKS = {"contrast": contrast_decks, "pulse": pulse_decks, "pattern": pattern_decks, "ladder": ladder_decks,
+         "rcrt": rcrt_decks}
 
 
 def run(kind, corner, folder, workers):
@@ -240,7 +270,7 @@ def main(argv=sys.argv[1:]):
             print(f"one search evaluation: {cpu['capped']:.1f} CPU s with the contrast decks capped, "
                   f"{cpu['print step']:.1f} CPU s at their print step")
     except (StepError, corners.CornerError, contrast.ContrastError, pulse.PulseError, pattern.PatternError,
-            ngspice.NgspiceError, sizing.SizingError, OSError) as error:
+            rcrt.BenchError, defects.DefectError, ngspice.NgspiceError, sizing.SizingError, OSError) as error:
         print(f"buds.steps: {error}", file=sys.stderr)
         return 1
     if not passed:

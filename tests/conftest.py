@@ -10,3 +10,12 @@ def butterfly_deck():
         return search.bench_deck("butterfly", sizing.load(), corners.get(corner_name), seed)
 
     return deck
+
+
+@pytest.fixture(scope="session")
+def extraction():
+    """The extracted rcrt_column, which make test builds first."""
+    path = sizing.ROOT / "build" / "extracted" / "rcrt_column.spice"
+    if not path.is_file():
+        pytest.fail(f"no {path}; run make extract")
+    return path.read_text()

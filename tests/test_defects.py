@@ -3,18 +3,10 @@ import pytest
 from buds import defects, sizing
 
 CASES = sizing.ROOT / "tests" / "cases" / "defects"
-EXTRACTION = sizing.ROOT / "build" / "extracted" / "rcrt_column.spice"
 
 
 def case(name):
     return (CASES / f"{name}.spice").read_text()
-
-
-@pytest.fixture(scope="module")
-def extraction():
-    if not EXTRACTION.is_file():
-        pytest.fail(f"no {EXTRACTION}; run make extract")
-    return EXTRACTION.read_text()
 
 
 def changed(before, after):

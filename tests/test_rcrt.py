@@ -9,7 +9,6 @@ import pytest
 from buds import blocks, corners, defects, ngspice, rcrt, search, sizing
 
 CASES = Path(__file__).parent / "cases" / "rcrt"
-EXTRACTION = sizing.ROOT / "build" / "extracted" / "rcrt_column.spice"
 VDD = 1.2
 TIMES = {"write_ns": 20.0, "settle_ns": 60.0, "precharge_ns": 15.0, "stress_ns": 20.0, "read_ns": 5.0}
 
@@ -77,10 +76,17 @@ def test_codes_file_is_read(tmp_path):
     (codes_text("[corners.tt]\ncode = 4\ntap = 1\nwidth = 3\n"), "unknown keys width"),
     (codes_text("[corners.tt]\ncode = 4\ntap = 1\nmiss = ''\n"), "miss must be a reason"),
     (codes_text("[corners]\ntt = 3\n"), "corner tt is no table"),
+    (codes_text("[corners.tt]\ncode = 4\ntap = 1\nbl_end_mv = '515'\n"), "bl_end_mv = '515' is no number"),
+    (codes_text("[corners.tt]\ncode = 4\ntap = 1\nguard_longer = 'kept'\n"), "is not one of held, missed, none"),
 ])
 def test_garbled_codes_file_fails(tmp_path, text, message):
     with pytest.raises(rcrt.BenchError, match=message):
         rcrt.setting("tt", write_codes(tmp_path, text))
+
+
+def test_committed_codes_file_is_read():
+    times, found = rcrt.read_codes(rcrt.CODES_FILE)
+    assert set(found) == set(corners.load()) and times["precharge_ns"] >= rcrt.PRECHARGE_MIN_NS
 
 
 def test_least_precharge_is_taken(tmp_path):
@@ -264,13 +270,6 @@ def test_short_form_has_no_writes():
 
 
 # RUNS
-@pytest.fixture(scope="module")
-def extraction():
-    if not EXTRACTION.is_file():
-        pytest.fail(f"no {EXTRACTION}; run make extract")
-    return EXTRACTION.read_text()
-
-
 def header(folder, corner_name):
     path = Path(folder) / "header.spice"
     path.write_text("\n".join(corners.model_lines(corners.get(corner_name))) + "\n")

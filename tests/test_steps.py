@@ -17,6 +17,11 @@ def test_max_step_replaces_the_one_given():
     assert steps.with_max_step(deck) == ".control\ntran $&t_step $&t_stop 0 1p\nlet last = 1\n.endc"
 
 
+def test_repeated_tran_line_is_capped_in_both_passes():
+    deck = ".control\ntran 10p 31n 0 100p\nalterparam inverse=1\nreset\ntran 10p 31n 0 100p\n.endc"
+    assert steps.with_max_step(deck).count("tran 10p 31n 0 1p") == 2
+
+
 def test_max_step_can_be_taken_out():
     assert steps.with_max_step("tran 20p 16.1n 0 200p", None) == "tran 20p 16.1n"
 

@@ -121,16 +121,16 @@ tap=0,3 --at sound=0,1 --at stress_ns=5,10,20,50 --at r_open=1e7`, with write 20
 - The BL rise of a sound CUT is larger (67 mV in 5 ns at ss_cold, code 4 tap 3), because its own pull-up charges BL
   through the access device.
 - The stress hardly moves the CPU time, which the writes and the model start-up dominate.
+- The sweep ran on the working tree that became commit 678175d, whose decks it used unchanged.
 
 ## Shmoo
 
 `make shmoo` (`python3 -m buds.calibrate`) runs every code 0 to 8 at every tap 0 to 3 at every corner, weak and
 nominal sound CUT, through `signoff sim` on the extracted netlists, so its runs are those of sign-off. It writes
 `calibration/codes.toml`, `calibration/shmoo.csv` (the figures of all 360 runs) and `doc/shmoo.png`. The committed
-files come from these runs, made with `BUDS_CODES=build/shmoo_run/times.toml signoff sim signoff/sram6t.toml rcrt
---corner C --samples 0 --at code=0,...,8 --at tap=0,1,2,3 --at sound=0,1 --at r_open=10000000.0 -j 6` at each corner
-(the command that `make shmoo` gives) and picked with `python3 -m buds.calibrate --from build/shmoo_run`. The five
-corners took 112 to 147 s each with six runs at once, 3,580 CPU seconds in all.
+files come from `make shmoo WORKERS=4` on a clean clone of commit 678175d, on four cores of an 8-core machine: 862 s,
+3,250 CPU seconds. The same runs made earlier by hand through `signoff sim` with six at once, and picked with
+`python3 -m buds.calibrate --from`, gave the same figures in every run.
 
 ![shmoo](shmoo.png)
 
@@ -151,8 +151,8 @@ shorter tap. The nominal sound CUT stands in for the 40 samples here.
 | fs_cold | 5 | 1 | 812 | 301 / 586 | 34 / 477 | held | held |
 
 The levels are those of the weak run, whose BL collapses once the CUT has flipped (ff_hot and fs_cold at code 5).
-No corner is on the miss list. At these settings the sign-off run of the rcrt bench (`signoff sim
-signoff/sram6t.toml rcrt -j 6`) gave weak_flip 1080 to 1320 mV and ratio_upsets 0 at every corner, and every one of
+No corner is on the miss list. At these settings the rcrt bench of commit 678175d (`signoff sim
+signoff/sram6t.toml rcrt -j 6`, the sign-off runs of the bench) gave weak_flip 1080 to 1320 mV and ratio_upsets 0 at every corner, and every one of
 the 200 sound samples held (good_hold 1080 to 1320 mV).
 
 The hand estimate of the tt setting in `tests/test_rcrt.py` takes the read current of the iread bench (41 uA) for

@@ -159,4 +159,5 @@ leading edge. At tt it gives 309 ps against 354 ps for tap 0 on the schematic be
   the pulse_spread stretch row, and neighbouring taps swap in some samples (least step -55.7 ps), at commit
   98be6e8. The calibration must take this spread into its margin.
 - The widths on extraction leave gaps of up to 157 mV between settings near the flip level (see Taps and codes).
-- The bench measures PULSEB. The rcrt bench will measure the pulse on RWL0.
+- The bench measures PULSEB. The rcrt bench measures the pulse on RWL0 (t_pulse_ps, `doc/detection.md`), which
+  at ss_cold is 991 ps at tap 2 against 991.3 ps on PULSEB.

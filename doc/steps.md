@@ -16,6 +16,7 @@ of `buds/corners.py`, as the search and the tests do.
 | pulse bench (`benches/pulse.sp`) | 10 ps | 200 ps (was the print step) | `chgtol=1e-17 trtol=1 reltol=1e-4` | PULSEB at every computed point, crossings interpolated by `buds/pulse.py` |
 | pattern bench (`benches/pattern.sp`) | 5 ps | 700 ps, one cycle (unchanged) | none | bitlines after `linearize` at 5 ps, at set times |
 | tap and code ladder (`buds/oneshot.py`) | 10 ps (was 1 ps) | 100 ps (was 1 ps) | `chgtol=1e-17 trtol=1 reltol=1e-4` | `meas` of BL at 2.9 ns and of RWL0's crossings |
+| rcrt bench (`buds/rcrt.py`), full and short form | 10 ps | 100 ps | `chgtol=1e-17 trtol=1 reltol=1e-4` | `meas` at set times, RWL0's crossings and the BL driver's charge |
 
 The pulse bench and the ladder need the options, because with a long maximum step the truncation error must shorten
 the step at the edges, and ngspice's default charge tolerance (chgtol, 1e-14 C) is larger than the charge on the
@@ -56,6 +57,24 @@ The tolerances are those of `buds/steps.py`: a flip level and a count must not m
 | pattern | smallest read differential | 1 mV | 117.63 mV | 117.23 mV | +0.40 mV |
 | ladder, code 4, tap 3 | BL level | 1 mV | 408.39 mV | 408.47 mV | -0.08 mV |
 | ladder, code 4, tap 3 | RWL0 width | 1 ps | 747.57 ps | 747.50 ps | +0.07 ps |
+
+The rcrt bench was added later, at ss_cold's setting in `calibration/codes.toml` (code 4, tap 2). Its decks have
+two `tran` lines in the short form, one a pass, and both take the reference step.
+
+| deck | figure | tolerance | as written | 1 ps maximum | difference |
+| --- | --- | --- | --- | --- | --- |
+| rcrt, weak, full form | weak_flip | 1 mV | 1079.81 mV | 1079.80 mV | +0.01 mV |
+| rcrt, weak, full form | pre_stress | 1 mV | 1037.20 mV | 1037.19 mV | +0.01 mV |
+| rcrt, weak, full form | bl_level, blb_level | 1 mV | 337.34, 324.17 mV | 337.42, 324.24 mV | -0.08, -0.08 mV |
+| rcrt, weak, full form | bl_end, blb_end | 1 mV | 363.01, 202.33 mV | 363.08, 202.19 mV | -0.07, +0.15 mV |
+| rcrt, weak, full form | t_pulse_ps | 1 ps | 991.30 ps | 991.19 ps | +0.11 ps |
+| rcrt, weak, full form | c_bitline_ff | 0.5 fF | 117.15 fF | 117.13 fF | +0.02 fF |
+| rcrt, sound, short form | good_hold | 1 mV | 1080.00 mV | 1080.00 mV | 0.00 mV |
+| rcrt, sound, short form | bl_end, blb_end | 1 mV | 378.71, 5.07 mV | 378.74, 5.08 mV | -0.03, -0.01 mV |
+| rcrt, sound, short form | t_pulse_ps | 1 ps | 991.31 ps | 991.19 ps | +0.11 ps |
+
+ratio_upsets (0), code and tap were equal, and the other figures moved less than those shown. One run took 9.8
+CPU seconds (weak) and 7.1 (sound) as written, against 230.8 and 108.6 at the 1 ps maximum step.
 
 CPU seconds of one run, as the decks were before (commit 6873737) and as they are now (commit cb1a405):
 
@@ -113,3 +132,4 @@ Both comparisons ran at the same time, each on two cores, while a `make size` to
 | ladder before and after | 6873737 and cb1a405 | `python3 -m buds.oneshot --workers 2 --oneshot build/extracted/oneshot.spice` |
 | ladder without options | cb1a405 | `ngspice.run` of `oneshot.ladder_deck(COLUMN, ss_cold, 4, 3)` with the `.option` line removed |
 | sign-off before and after | 6873737 and cb1a405 | `.ci/run` on clean clones, at the same time, on two cores each |
+| rcrt comparison | the commit that added the rcrt bench to `buds/steps.py` | `python3 -m buds.steps rcrt --workers 2` |
