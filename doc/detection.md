@@ -174,6 +174,16 @@ where the weak CUT held.
 - weak_detected_1meg (stretch): with a 1 MOhm open the CUT holds at tt (-998 mV), ss_cold (-908 mV) and sf_hot
   (-888 mV) at the settings chosen for 10 MOhm, and flips at ff_hot and fs_cold.
 
+## Faults
+
+Two planted faults in `signoff/sram6t.toml` guard the calibrated settings. Each patch changes one corner's setting in
+`calibration/codes.toml`, and `signoff run` must see its row fail.
+
+| fault | patch | must fail |
+| --- | --- | --- |
+| code_too_low | tt at code 3 instead of 4, where the weak CUT holds at every tap | spec:weak_detected |
+| ratio_overwritten | ss_cold at code 7 tap 1, where the pulse overwrites a ratio cell | spec:ratio_upsets |
+
 ## Run time
 
 One sound sample (both passes, short form, 31 ns each) took 8.4 CPU seconds on average over the 200 sign-off
