@@ -268,7 +268,7 @@ def measures(line, prefix, vdd):
              f"meas tran {prefix}pre_blb find v(blb) at={before('release'):.4f}n",
              f"meas tran {prefix}t_pulse trig v(xcolumn.rwl0) val={vdd / 2:g} rise=1 td={marks['trig']:.4f}n "
              f"targ v(xcolumn.rwl0) val={vdd / 2:g} fall=1 td={marks['trig']:.4f}n"]
-    for name, mark in (("pulse", "stress"), ("end", "end"), ("stress_end", "stress_end")):
+    for name, mark in (("pulse", "stress"), ("end", "end")):
         for side in ("q", "qb"):
             lines.append(f"meas tran {prefix}{name}_cut_{side} find {node(CUT, side)} at={before(mark):.4f}n")
     for name, mark in (("pulse", "stress"), ("end", "end")):
@@ -478,9 +478,9 @@ def environment(variables=os.environ):
             overrides, bool(sound))
 
 
-def simulate(setting, header, netlist, folder, vdd, rows, r_open, weak, short, side="q", timeout_s=1800):
-    """Values of one ngspice run on the column of netlist (text): the open in the CUT's side pull-up when weak, the
-    missing rows' load, and the full form or the short form with both passes."""
+def prepare(setting, header, netlist, folder, vdd, rows, r_open, weak, short, side="q"):
+    """The deck of one run on the column of netlist (text), written into folder as column.spice: the open in the
+    CUT's side pull-up when weak, the missing rows' load, and the full form or the short form with both passes."""
     load = defects.bitline_load(netlist, rows)
     if weak:
         netlist = defects.insert_open(netlist, cut=CUT, side=side, value=f"{r_open:g}")
@@ -489,8 +489,14 @@ def simulate(setting, header, netlist, folder, vdd, rows, r_open, weak, short, s
     column = folder / "column.spice"
     column.write_text(netlist)
     body, _ = deck(setting, Path(header).resolve(), column.resolve(), load.lines, vdd, short)
+    return body
+
+
+def simulate(setting, header, netlist, folder, vdd, rows, r_open, weak, short, side="q", timeout_s=1800):
+    """Values of one ngspice run of the deck that prepare writes, in folder/ngspice."""
+    body = prepare(setting, header, netlist, folder, vdd, rows, r_open, weak, short, side)
     return ngspice.run(f"rcrt {'weak' if weak else 'sound'} code {setting.code} tap {setting.tap}", body,
-                       folder / "ngspice", timeout_s=timeout_s)
+                       Path(folder) / "ngspice", timeout_s=timeout_s)
 
 
 def run(variables=os.environ):

@@ -151,18 +151,14 @@ def rcrt_decks(corner):
     if not cells.is_file():
         raise StepError(f"no {cells}; run make extract first")
     chosen = rcrt.setting(corner.name)
-    inputs = FOLDER / "rcrt_inputs"
-    inputs.mkdir(parents=True, exist_ok=True)
-    header = inputs / "header.spice"
+    header = FOLDER / "rcrt_inputs" / "header.spice"
+    header.parent.mkdir(parents=True, exist_ok=True)
     header.write_text("\n".join(corners.model_lines(corner)) + "\n")
-    netlist = cells.read_text()
-    load = defects.bitline_load(netlist, int(corner.params["rows"]))
     decks = {}
     for kind in ("weak", "sound"):
-        column = inputs / f"{kind}.spice"
-        column.write_text(defects.insert_open(netlist, cut=rcrt.CUT, value=f"{corner.params['r_open']:g}")
-                          if kind == "weak" else netlist)
-        deck, _ = rcrt.deck(chosen, header.resolve(), column.resolve(), load.lines, corner.vdd, short=kind == "sound")
+        deck = rcrt.prepare(chosen, header, cells.read_text(), FOLDER / "rcrt_inputs" / kind, corner.vdd,
+                            int(corner.params["rows"]), corner.params["r_open"], weak=kind == "weak",
+                            short=kind == "sound")
         decks[kind] = (deck, lambda result, sound=kind == "sound": rcrt.figures(result.values, chosen, sound,
                                                                                  corner.vdd))
     return decks

@@ -440,7 +440,7 @@ Review of the detection plan
 ----------------------------
 
 The detection part of the plan was revised after the one-shot landed: the pick goes by guards within a code, and
-t_stress is a swept design value. The reviewer worked cases by hand.
+t_stress is a swept design value. Its cases were worked by hand, without simulation.
 
 .. list-table::
    :header-rows: 1

@@ -34,8 +34,7 @@ def measures(code=4, sound=False, cut=(1.2, 0.0), pre=(1.2, 0.0), ratio_flips=()
         q, qb = swap(pre)
         values |= {f"{prefix}pulse_cut_q": q, f"{prefix}pulse_cut_qb": qb}
         q, qb = swap(cut)
-        values |= {f"{prefix}end_cut_q": q, f"{prefix}end_cut_qb": qb, f"{prefix}stress_end_cut_q": q,
-                   f"{prefix}stress_end_cut_qb": qb}
+        values |= {f"{prefix}end_cut_q": q, f"{prefix}end_cut_qb": qb}
         values |= {f"{prefix}q_probe": -130e-15 * VDD, f"{prefix}pre_bl": precharge, f"{prefix}pre_blb": precharge,
                    f"{prefix}t_pulse": 524e-12, f"{prefix}bl_level": 0.45, f"{prefix}blb_level": 0.40,
                    f"{prefix}bl_end": 0.50, f"{prefix}blb_end": 0.01}
@@ -324,12 +323,9 @@ def seeded_run(folder, extraction, seed, repeat):
     """Values of a short-form deck at tt for one mismatch seed; with repeat, a copy of the deck whose second pass,
     after alterparam and reset, runs the code pass again."""
     folder.mkdir()
-    column = folder / "column.spice"
-    column.write_text(extraction)
     path = folder / "header.spice"
     path.write_text("\n".join(corners.model_lines(corners.get("tt"), seed=seed)) + "\n")
-    body, _ = rcrt.deck(rcrt.Setting(4, 3, TIMES), path, column, defects.bitline_load(extraction, 128).lines, VDD,
-                        short=True)
+    body = rcrt.prepare(rcrt.Setting(4, 3, TIMES), path, extraction, folder, VDD, 128, 1e7, weak=False, short=True)
     if repeat:
         body = body.replace("alterparam inverse=1", "alterparam inverse=0")
     return ngspice.run(f"seed {seed}", body, folder / "run").values

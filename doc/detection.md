@@ -129,8 +129,8 @@ tap=0,3 --at sound=0,1 --at stress_ns=5,10,20,50 --at r_open=1e7`, with write 20
 nominal sound CUT, through `signoff sim` on the extracted netlists, so its runs are those of sign-off. It writes
 `calibration/codes.toml`, `calibration/shmoo.csv` (the figures of all 360 runs) and `doc/shmoo.png`. The committed
 files come from `make shmoo WORKERS=4` on a clean clone of commit 678175d, on four cores of an 8-core machine: 862 s,
-3,250 CPU seconds. The same runs made earlier by hand through `signoff sim` with six at once, and picked with
-`python3 -m buds.calibrate --from`, gave the same figures in every run.
+3,250 CPU seconds. An earlier set of the same runs, made with one `signoff sim` command a corner and six runs at
+once and picked with `python3 -m buds.calibrate --from`, gave the same figures in every run.
 
 ![shmoo](shmoo.png)
 
