@@ -6,13 +6,15 @@ DRAWN = $(filter-out bitcell,$(CELLS))
 SEARCH_EVALUATIONS ?= 300
 SEARCH_SEED ?= 1
 WORKERS ?= $(shell nproc)
+FRESH_SAMPLES ?= 200
+FRESH_SEED ?= 1
 
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all packages start size netlists layout picture extract signoff shmoo steps test clean
+.PHONY: all packages start size netlists layout picture extract signoff shmoo calibrate steps test clean
 
-all: packages build/search/evaluations.csv netlists layout extract build/shmoo/settings.md signoff
+all: packages build/search/evaluations.csv netlists layout extract build/calibrate/settings.md signoff
 
 # PACKAGES
 # The packages that Buds imports are listed once, in pyproject.toml. Only they are installed, not Buds itself,
@@ -89,14 +91,23 @@ signoff: netlists layout
 	signoff run $(CONFIG)
 
 # CALIBRATION
-# Every ratio code at every one-shot tap, weak and nominal sound CUT, at every corner through signoff sim, one corner
-# after the other. It rewrites calibration/codes.toml, calibration/shmoo.csv and doc/shmoo.png, and keeps its runs in
-# build/shmoo. The main job runs it once in a fresh build folder, as it does the search.
+# The shmoo runs every ratio code at every one-shot tap, weak and nominal sound CUT, at every corner through signoff
+# sim, one corner after the other. It rewrites calibration/shmoo.csv and doc/shmoo.png, and keeps its runs in
+# build/shmoo. The calibration runs each candidate of that table with the 40 sound samples of sign-off and a fresh
+# draw at each chosen setting, and rewrites calibration/codes.toml, report.md and candidates.csv and doc/shmoo.png;
+# its runs stay in build/calibrate. The main job runs both once in a fresh build folder, as it does the search.
 shmoo: packages netlists layout
-	$(PYTHON) -m buds.calibrate --workers $(WORKERS)
+	$(PYTHON) -m buds.calibrate --workers $(WORKERS) --samples 0
+
+calibrate: packages netlists layout
+	$(PYTHON) -m buds.calibrate --from-table calibration/shmoo.csv --workers $(WORKERS) \
+		--fresh-samples $(FRESH_SAMPLES) --fresh-seed $(FRESH_SEED)
 
 build/shmoo/settings.md:
 	$(MAKE) shmoo
+
+build/calibrate/settings.md: build/shmoo/settings.md
+	$(MAKE) calibrate
 
 # STEPS
 # Every transient deck at ss_cold as written and with a 1 ps maximum step, each figure against its tolerance, and the

@@ -3,7 +3,6 @@ import csv
 import json
 import math
 import os
-import re
 import shlex
 import subprocess
 import sys
@@ -13,13 +12,18 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from buds import corners, rcrt
+from buds.runs import (BENCH, FIGURES, WHOLE, CalibrationError, Run, Samples, expected_seeds, parse_log,
+                       parse_reported, read_run, read_samples, read_table, run_folders, table_columns)
 from buds.sizing import ROOT
 
 CONFIG = Path("signoff") / "sram6t.toml"
-BENCH = "rcrt"
 FOLDER = ROOT / "build" / "shmoo"
+RUNS = ROOT / "build" / "calibrate"
 PLOT = ROOT / "doc" / "shmoo.png"
+REPORT = ROOT / "calibration" / "report.md"
+CANDIDATES = ROOT / "calibration" / "candidates.csv"
 COMMAND = "python3 -m buds.calibrate"
+SAMPLES = 40
 
 # Design times in ns, the same at every corner. The stress is the shortest of the sweep in doc/detection.md that
 # decides the weak CUT at ss_cold; at ff_hot BL rises by at most 26 mV during it where the weak CUT holds.
@@ -30,27 +34,6 @@ CODES = tuple(rcrt.CODES)
 TAPS = tuple(rcrt.TAPS)
 SOUND = (0, 1)
 BAR_MV = rcrt.BAR_MV
-FIGURES = (*rcrt.FIGURES, "sound", "cpu_s")
-WHOLE = {"ratio_upsets", "code", "tap", "sound"}
-
-_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-_REPORTED = re.compile(rf"^{BENCH} (?P<corner>\S+) (?P<where>[^\s=:]+=[^\s:]+(?: [^\s=:]+=[^\s:]+)*): (?P<message>.*)$")
-_FIGURE_LIST = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*=\S+(?:, [A-Za-z_][A-Za-z0-9_]*=\S+)*$")
-_FOLDER = re.compile(r"^(?P<corner>.+)_code_(?P<code>[0-9.]+)(?:_r_open_(?P<r_open>[^_]+))?_sound_(?P<sound>[0-9.]+)"
-                     r"_tap_(?P<tap>[0-9.]+)$")
-
-
-class CalibrationError(ValueError):
-    pass
-
-
-@dataclass(frozen=True)
-class Run:
-    """The figures of one run, or the reason that it gave none."""
-    figures: dict
-    error: str | None = None
-
-
 @dataclass(frozen=True)
 class Outcome:
     """The weak and nominal sound runs of one setting of a corner. The weak CUT gives flip, no flip, undecided,
@@ -104,6 +87,7 @@ class Choice:
     guard_shorter: str
     guard_longer: str
     miss: str | None = None
+    samples: Samples | None = None  # the chosen setting's sample run
 
     @property
     def setting(self):
@@ -112,104 +96,6 @@ class Choice:
 
 def _against_bars(value_mv, above, below):
     return {"pass": above, "fail": below, "undecided": "undecided"}[rcrt.outcome(value_mv)]
-
-
-# READING
-def _whole(text, name):
-    value = float(text)
-    if value != int(value):
-        raise ValueError(f"{name} = {text} is no whole number")
-    return int(value)
-
-
-def parse_log(text):
-    """{figure: value} of a run's command.log, or CalibrationError for a line or a figure that is not right."""
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        match = _LINE.match(line)
-        if not match:
-            raise CalibrationError(f"line {number} is not 'name = value': {line.strip()[:120]}")
-        name, text_value = match.groups()
-        if name in found:
-            raise CalibrationError(f"{name} is printed twice")
-        try:
-            value = float(text_value)
-        except ValueError:
-            raise CalibrationError(f"{name} = {text_value} is no number") from None
-        if not math.isfinite(value):
-            raise CalibrationError(f"{name} = {text_value} is no finite number")
-        found[name] = value
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise CalibrationError(f"no {', '.join(missing)}")
-    for name in WHOLE:
-        if found[name] != int(found[name]):
-            raise CalibrationError(f"{name} = {found[name]:g} is no whole number")
-        found[name] = int(found[name])
-    return found
-
-
-def parse_reported(text):
-    """{(corner, code, tap, sound): message or None} of signoff sim's output. None stands for figures, anything else
-    is the reason that signoff gives for a run that failed or that it voided."""
-    reported = {}
-    for line in text.splitlines():
-        match = _REPORTED.match(line.rstrip())
-        if not match:
-            continue
-        where = dict(part.split("=", 1) for part in match["where"].split())
-        try:
-            key = (match["corner"], *(_whole(where[name], name) for name in ("code", "tap", "sound")))
-        except (KeyError, ValueError):
-            continue
-        message = match["message"]
-        reported[key] = None if _FIGURE_LIST.match(message) else message
-    return reported
-
-
-def run_folders(folder):
-    """{(corner, code, tap, sound): [run folder]} of a signoff sim output folder."""
-    found = {}
-    runs = folder / "spec" / BENCH
-    if not runs.is_dir():
-        return found
-    for path in sorted(runs.iterdir()):
-        match = _FOLDER.match(path.name)
-        if not path.is_dir() or not match:
-            continue
-        try:
-            key = (match["corner"], *(_whole(match[name], name) for name in ("code", "tap", "sound")))
-        except ValueError:
-            continue
-        found.setdefault(key, []).append(path)
-    return found
-
-
-def read_run(key, reported, folders):
-    """The Run of one key: the figures of its command.log if signoff reported figures for it, else an error."""
-    _, code, tap, sound = key
-    if key not in reported:
-        return Run({}, "signoff sim reported no result for this run")
-    if reported[key] is not None:
-        return Run({}, f"run failed: {reported[key]}")
-    paths = folders.get(key, [])
-    if len(paths) != 1:
-        names = ", ".join(path.name for path in paths)
-        return Run({}, f"{len(paths)} run folders: {names}" if paths else "no run folder")
-    log = paths[0] / "command.log"
-    if not log.is_file():
-        return Run({}, f"no command.log in {paths[0]}")
-    try:
-        figures = parse_log(log.read_text())
-    except (CalibrationError, UnicodeDecodeError, OSError) as error:
-        return Run({}, f"{log}: {error}")
-    printed = (figures["code"], figures["tap"], figures["sound"])
-    if printed != (code, tap, sound):
-        return Run({}, f"{log}: printed code {printed[0]}, tap {printed[1]}, sound {printed[2]} for code {code}, "
-                       f"tap {tap}, sound {sound}")
-    return Run(figures)
 
 
 def read_corner(folder, corner):
@@ -244,20 +130,37 @@ def outcomes(corner, table):
             for code in CODES for tap in TAPS}
 
 
-def guards(found, code, tap):
-    """(shorter, longer) guard of a setting, each 'held', 'missed' or 'none'. The longer guard asks for positive
-    evidence: a run there that failed leaves its upsets unknown, so the guard is missed."""
+def guards(found, code, tap, samples=None):
+    """(shorter, longer) guard of a setting, each 'held', 'missed' or 'none'. The shorter guard is the nominal weak
+    flip at the next shorter tap. The longer guard asks for positive evidence at the next longer tap: no upset in
+    its nominal runs and every sound sample held where samples are given, else its nominal sound hold. A run there
+    that failed leaves the guard missed."""
     if tap == TAPS[0]:
         shorter = "none"
     else:
         shorter = "held" if found[(code, tap - 1)].weak == "flip" else "missed"
     if tap == TAPS[-1]:
-        longer = "none"
-    else:
-        neighbour = found[(code, tap + 1)]
-        held = neighbour.sound == "hold" and not neighbour.errors and neighbour.upsets == 0
-        longer = "held" if held else "missed"
-    return shorter, longer
+        return shorter, "none"
+    neighbour = found[(code, tap + 1)]
+    clean = neighbour.sound == "hold" and not neighbour.errors and neighbour.upsets == 0
+    if samples is None or not clean:
+        return shorter, "held" if clean else "missed"
+    if (code, tap + 1) not in samples:
+        raise CalibrationError(f"no sample run at code {code} tap {tap + 1}, which the longer guard of tap {tap} "
+                               f"needs")
+    return shorter, "held" if samples[(code, tap + 1)].holds else "missed"
+
+
+def sample_settings(found):
+    """The settings that the sample step runs: every candidate, and the next longer tap of each where its nominal
+    runs hold with no upset, for the longer guard."""
+    settings = {(outcome.code, outcome.tap) for outcome in found.values() if outcome.candidate}
+    for code, tap in list(settings):
+        if tap != TAPS[-1]:
+            neighbour = found[(code, tap + 1)]
+            if neighbour.sound == "hold" and not neighbour.errors and neighbour.upsets == 0:
+                settings.add((code, tap + 1))
+    return sorted(settings)
 
 
 def margin_mv(outcome):
@@ -321,20 +224,57 @@ def monotone(found, code):
             f"at taps {TAPS[0]} to {TAPS[-1]}")
 
 
-def pick(corner, table):
-    """The Choice of a corner from its shmoo: candidates with both guards held first, then one, then none; among
-    equals the lower code and then the shorter tap. Without a candidate, the nearest setting as a miss."""
+def sample_verdict(run):
+    """Why a sample run does not hold, in words, or None where it holds and its weak CUT flips."""
+    reasons = []
+    failing = run.failing
+    if failing:
+        shown = "; ".join(f"seed {seed} {reason}" for seed, reason in list(failing.items())[:3])
+        more = f" and {len(failing) - 3} more" if len(failing) > 3 else ""
+        reasons.append(f"{len(failing)} of {len(run.seeds)} sound samples failed ({shown}{more})")
+    if run.weak.error:
+        reasons.append(f"weak run error ({run.weak.error})")
+    elif not run.weak_flips:
+        reasons.append(f"the weak CUT did not flip in the sample run (weak_flip {run.weak.figures['weak_flip']:.0f} mV,"
+                       f" pre_stress {run.weak.figures['pre_stress']:.0f} mV)")
+    return "; ".join(reasons) or None
+
+
+def _worst(run):
+    return -math.inf if run.worst is None else run.worst[1]
+
+
+def pick(corner, table, samples=None):
+    """The Choice of a corner. Candidates of the nominal shmoo hold when every sound sample holds with no upset and
+    the weak CUT flips in the same run (or, without samples, on the nominal runs alone). Of those, both guards held
+    go first, then one, then none, and among equals the lower code and then the shorter tap. Without one that holds,
+    the nearest setting is a miss: the candidate with the fewest failing samples, or the nominal nearest."""
     found = outcomes(corner, table)
+    candidates = [outcome for outcome in found.values() if outcome.candidate]
+    if samples is not None:
+        absent = [setting for setting in sample_settings(found) if setting not in samples]
+        if absent:
+            raise CalibrationError(f"{corner}: no sample run at " +
+                                   ", ".join(f"code {code} tap {tap}" for code, tap in absent))
+
     ranked = []
-    for outcome in found.values():
-        if outcome.candidate:
-            shorter, longer = guards(found, outcome.code, outcome.tap)
-            held = (shorter == "held") + (longer == "held")
-            ranked.append((-held, outcome.code, outcome.tap, shorter, longer, outcome))
+    for outcome in candidates:
+        if samples is not None and sample_verdict(samples[(outcome.code, outcome.tap)]):
+            continue
+        shorter, longer = guards(found, outcome.code, outcome.tap, samples)
+        held = (shorter == "held") + (longer == "held")
+        ranked.append((-held, outcome.code, outcome.tap, shorter, longer, outcome))
 
     reasons = []
     if ranked:
         *_, shorter, longer, chosen = min(ranked, key=lambda entry: entry[:3])
+    elif candidates and samples is not None:
+        tried = sorted((samples[(outcome.code, outcome.tap)] for outcome in candidates),
+                       key=lambda run: (len(run.failing), not run.weak_flips, -_worst(run), run.code, run.tap))
+        chosen = found[(tried[0].code, tried[0].tap)]
+        shorter, longer = guards(found, chosen.code, chosen.tap, samples)
+        nearest_runs = "; ".join(f"code {run.code} tap {run.tap}: {sample_verdict(run)}" for run in tried[:3])
+        reasons.append(f"no candidate holds its samples; nearest {nearest_runs}; {describe_levels(chosen)}")
     else:
         chosen = nearest(found)
         shorter, longer = guards(found, chosen.code, chosen.tap)
@@ -343,7 +283,8 @@ def pick(corner, table):
     order = monotone(found, chosen.code)
     if order:
         reasons.append(order + ("" if not ranked else f"; {describe_levels(chosen)}"))
-    return Choice(corner, chosen, shorter, longer, "; ".join(reasons) or None)
+    chosen_samples = None if samples is None else samples.get((chosen.code, chosen.tap))
+    return Choice(corner, chosen, shorter, longer, "; ".join(reasons) or None, chosen_samples)
 
 
 # SHMOO
@@ -363,49 +304,101 @@ def write_times(path, times, command):
     path.write_text(codes_text(times, {}, command))
 
 
-def simulate(corner, folder, workers, done, total):
-    """One corner's signoff sim, its output saved as FOLDER/CORNER.log. signoff sim prints every run's line only
-    when the last has finished, so the line shows runs started until then."""
-    out, output = (folder / corner.name).resolve(), folder / f"{corner.name}.log"
-    environment = dict(os.environ, BUDS_CODES=str((folder / "times.toml").resolve()))
-    count = len(grid(corner.name))
+def progress(total):
+    from tqdm import tqdm
+    return tqdm(total=total, unit="run", file=sys.stderr, disable=None, dynamic_ncols=True)
+
+
+def signoff_sim(command, out, output, times, bar):
+    """Runs one signoff sim, its output saved in the file output, and moves the bar by its runs as they start
+    (signoff sim prints every run's line only when the last has finished). Returns the output's text."""
+    environment = dict(os.environ, BUDS_CODES=str(Path(times).resolve()))
     start = time.time()
-    live = sys.stderr.isatty()
+    counted = 0
+    runs = Path(out) / "spec" / BENCH
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
     with open(output, "w") as handle:
-        process = subprocess.Popen(sim_command(corner, out, workers), cwd=ROOT, env=environment, stdout=handle,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        process = subprocess.Popen(command, cwd=ROOT, env=environment, stdout=handle, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL)
         while process.poll() is None:
             time.sleep(1.0)
-            if live:
-                runs = out / "spec" / BENCH
-                started = sum(1 for path in runs.glob("*/command.log") if path.stat().st_mtime >= start) \
-                    if runs.is_dir() else 0
-                print(f"\r{corner.name}: {started} of {count} runs started, {done} of {total} finished in all "
-                      f"({time.time() - start:.0f} s)", end="", file=sys.stderr, flush=True)
-    if live:
-        print(file=sys.stderr)
+            if runs.is_dir():
+                started = sum(1 for path in runs.glob("*/command.log") if path.stat().st_mtime >= start)
+                bar.update(max(0, started - counted))
+                counted = max(counted, started)
+    text = Path(output).read_text(errors="replace")
+    if process.returncode not in (0, 1):
+        tail = "\n".join(text.strip().splitlines()[-5:])
+        raise CalibrationError(f"{shlex.join(command)} exited with {process.returncode}; see {output}\n{tail}")
+    return text, counted
+
+
+def simulate(corner, folder, workers, bar):
+    """One corner's shmoo, its output saved as FOLDER/CORNER.log."""
+    out, output = (folder / corner.name).resolve(), folder / f"{corner.name}.log"
+    count = len(grid(corner.name))
+    text, counted = signoff_sim(sim_command(corner, out, workers), out, output, folder / "times.toml", bar)
+    bar.update(max(0, count - counted))
 
     # a run line for every run, whatever the exit status of the rows
-    text = output.read_text(errors="replace")
     reported = {key: message for key, message in parse_reported(text).items() if key[0] == corner.name}
-    if process.returncode not in (0, 1) or not reported:
-        tail = "\n".join(text.strip().splitlines()[-5:])
-        raise CalibrationError(f"signoff sim at {corner.name} exited with {process.returncode} and reported "
-                               f"{len(reported)} runs; see {output}\n{tail}")
+    if not reported:
+        raise CalibrationError(f"signoff sim at {corner.name} reported no runs; see {output}")
     failed = sum(message is not None for message in reported.values())
-    print(f"{corner.name}: {len(reported)} of {count} runs finished, {failed} failed; {done + len(reported)} of "
-          f"{total} in all ({time.time() - start:.0f} s)", file=sys.stderr, flush=True)
+    bar.write(f"{corner.name}: {len(reported)} of {count} runs finished, {failed} failed")
     return len(reported)
 
 
 def shmoo(selected, folder, workers, command):
     folder.mkdir(parents=True, exist_ok=True)
     write_times(folder / "times.toml", TIMES, command)
-    total = sum(len(grid(corner.name)) for corner in selected)
-    done = 0
-    for corner in selected:
-        done += simulate(corner, folder, workers, done, total)
+    with progress(sum(len(grid(corner.name)) for corner in selected)) as bar:
+        for corner in selected:
+            simulate(corner, folder, workers, bar)
     return read_shmoo(folder, [corner.name for corner in selected])
+
+
+# SAMPLES
+def sample_command(corner, code, tap, out, workers, count, seed=None):
+    """signoff sim of one setting with count sound samples (sign-off's own draw, or that of --seed) and the
+    nominal weak run, at the corner's own r_open so that the stretch row's 1 MOhm run stays out."""
+    r_open = float(corner.params["r_open"])
+    drawn = [] if seed is None else ["--seed", str(seed)]
+    return ["signoff", "sim", str(CONFIG), BENCH, "--corner", corner.name, "--samples", str(count), *drawn,
+            "--at", f"code={code}", "--at", f"tap={tap}", "--at", f"r_open={r_open!r}",
+            "-j", str(workers), "--out", str(out)]
+
+
+def sample_folder(folder, corner, code, tap, seed=None):
+    name = f"code_{code}_tap_{tap}" if seed is None else f"seed_{seed}_code_{code}_tap_{tap}"
+    return Path(folder) / corner / name
+
+
+def run_samples(jobs, folder, times, workers, count, seed=None, simulate_runs=True):
+    """{(corner, code, tap): Samples} of each (corner, code, tap) in jobs, one signoff sim after the other in its
+    own folder under folder, at the design times of the shmoo; without simulate_runs, the runs already there are
+    read, and they must have run at those times."""
+    specification = corners.load()
+    if simulate_runs:
+        write_times(Path(folder) / "times.toml", times, f"{COMMAND} (sample runs)")
+    else:
+        ran, _ = rcrt.read_codes(Path(folder) / "times.toml")
+        if ran != times:
+            raise CalibrationError(f"{folder}: the sample runs ran at other times than the shmoo ({ran})")
+    if simulate_runs:
+        with progress(len(jobs) * (count + 1)) as bar:
+            for corner, code, tap in jobs:
+                out = sample_folder(folder, corner, code, tap, seed).resolve()
+                command = sample_command(specification[corner], code, tap, out, workers, count, seed)
+                start = time.time()
+                _, counted = signoff_sim(command, out, out.with_suffix(".log"), Path(folder) / "times.toml", bar)
+                bar.update(max(0, count + 1 - counted))
+                bar.write(f"{corner} code {code} tap {tap}: {count} samples and the weak CUT, "
+                          f"{time.time() - start:.0f} s")
+    seeds = expected_seeds(count, seed)
+    return {(corner, code, tap): read_samples(sample_folder(folder, corner, code, tap, seed), corner, code, tap,
+                                              seeds)
+            for corner, code, tap in jobs}
 
 
 # REPORT
@@ -431,6 +424,10 @@ def record(choice):
              "bl_end_mv": figure(levels, "bl_end"), "blb_end_mv": figure(levels, "blb_end"),
              "weak_flip_mv": figure(weak, "weak_flip"), "good_hold_mv": figure(sound, "good_hold"),
              "guard_shorter": choice.guard_shorter, "guard_longer": choice.guard_longer}
+    if choice.samples is not None:
+        worst = choice.samples.worst or (0, math.nan)
+        entry.update({"samples": len(choice.samples.seeds), "samples_failed": len(choice.samples.failing),
+                      "worst_hold_mv": float(worst[1]), "worst_seed": worst[0]})
     if choice.miss:
         entry["miss"] = choice.miss
     return entry
@@ -438,7 +435,8 @@ def record(choice):
 
 def codes_text(times, entries, command):
     """The codes file: times, then each corner's entry in the order given."""
-    lines = [f"# Generated by {command}; do not edit. Nominal shmoo of every code at every tap, weak and sound CUT.",
+    lines = [f"# Generated by {command}; do not edit. Settings from the nominal shmoo and the sound samples of each "
+             "candidate.",
              "", "[times]", *(f"{key} = {_toml(times[key])}" for key in rcrt.TIME_KEYS)]
     for name, entry in entries.items():
         lines += ["", f"[corners.{name}]", *(f"{key} = {_toml(value)}" for key, value in entry.items())]
@@ -485,22 +483,73 @@ def _mv(run, name):
     return "error" if run.error else f"{run.figures[name]:.0f}"
 
 
+def _row(cells):
+    return "| " + " | ".join(map(str, cells)) + " |"
+
+
+def _sample_cells(run):
+    """Failing samples, worst sound hold and its seed of a sample run, or dashes where there is none."""
+    if run is None:
+        return ["-", "-", "-"]
+    worst = run.worst
+    return [f"{len(run.failing)} of {len(run.seeds)}", "error" if worst is None else f"{worst[1]:.0f}",
+            "-" if worst is None else worst[0]]
+
+
 def settings_table(choices):
     """The Markdown table of the chosen settings."""
     # bitline levels of the weak run, or of the sound run where the weak run failed
-    lines = ["| corner | code | tap | RWL0 width (ps) | BL after pulse (mV) | BLB after pulse (mV) "
-             "| BL end of stress (mV) | BLB end of stress (mV) | shorter guard | longer guard | weak flip (mV) "
-             "| sound hold (mV) | result |",
-             "|" + " --- |" * 13]
+    lines = [_row(["corner", "code", "tap", "RWL0 width (ps)", "BL after pulse (mV)", "BLB after pulse (mV)",
+                   "BL end of stress (mV)", "BLB end of stress (mV)", "shorter guard", "longer guard",
+                   "weak flip (mV)", "nominal sound hold (mV)", "samples failed", "worst sample hold (mV)",
+                   "worst seed", "result"]),
+             "|" + " --- |" * 16]
     for choice in choices:
         outcome = choice.outcome
         levels = outcome.levels
-        cells = [choice.corner, outcome.code, outcome.tap,
-                 *("error" if levels is None else f"{levels[name]:.0f}"
-                   for name in ("t_pulse_ps", "bl_level", "blb_level", "bl_end", "blb_end")),
-                 choice.guard_shorter, choice.guard_longer, _mv(outcome.weak_run, "weak_flip"),
-                 _mv(outcome.sound_run, "good_hold"), "miss" if choice.miss else "chosen"]
-        lines.append("| " + " | ".join(map(str, cells)) + " |")
+        lines.append(_row([choice.corner, outcome.code, outcome.tap,
+                           *("error" if levels is None else f"{levels[name]:.0f}"
+                             for name in ("t_pulse_ps", "bl_level", "blb_level", "bl_end", "blb_end")),
+                           choice.guard_shorter, choice.guard_longer, _mv(outcome.weak_run, "weak_flip"),
+                           _mv(outcome.sound_run, "good_hold"), *_sample_cells(choice.samples),
+                           "miss" if choice.miss else "chosen"]))
+    return lines
+
+
+def candidates_table(choices, samples, table):
+    """The Markdown table of every sample run: what it was run for and how many samples failed there."""
+    lines = [_row(["corner", "code", "tap", "run for", "weak flip in the run (mV)", "samples failed",
+                   "worst sample hold (mV)", "worst seed", "result"]),
+             "|" + " --- |" * 9]
+    for choice in choices:
+        found = outcomes(choice.corner, table)
+        runs = sorted((key[1:], run) for key, run in samples.items() if key[0] == choice.corner)
+        for (code, tap), run in runs:
+            verdict = sample_verdict(run)
+            if (code, tap) == choice.setting:
+                result = "chosen (miss)" if choice.miss else "chosen"
+            elif verdict:
+                result = "rejected" if not run.errors else "error"
+            else:
+                result = "held"
+            weak = "error" if run.weak.error else f"{run.weak.figures['weak_flip']:.0f}"
+            lines.append(_row([choice.corner, code, tap, "candidate" if found[(code, tap)].candidate else "guard",
+                               weak, *_sample_cells(run), result]))
+    return lines
+
+
+def fresh_table(choices, fresh, seed):
+    """The Markdown table of the fresh draw at each chosen setting, a score that gates nothing."""
+    lines = [_row(["corner", "code", "tap", "seeds", "samples failed", "worst sample hold (mV)", "worst seed",
+                   "what failed"]),
+             "|" + " --- |" * 8]
+    for choice in choices:
+        run = fresh.get((choice.corner, *choice.setting))
+        if run is None:
+            continue
+        failing = "; ".join(f"seed {seed}: {reason}" for seed, reason in list(run.failing.items())[:3]) or "none"
+        lines.append(_row([choice.corner, *choice.setting, f"{run.seeds[0]} to {run.seeds[-1]}",
+                           *_sample_cells(run), failing]))
     return lines
 
 
@@ -517,38 +566,55 @@ def error_list(table):
             for (corner, code, tap, sound), run in table.items() if run.error]
 
 
-def write_csv(path, table, command=None):
+def write_csv(path, table, command, times):
+    """The shmoo table, its design times on the second line."""
+    columns = table_columns()
     with open(path, "w", newline="") as handle:
-        if command:
-            handle.write(f"# Generated by {command}; do not edit.\n")
+        handle.write(f"# Generated by {command}; do not edit.\n")
+        handle.write("# times " + " ".join(f"{key}={times[key]!r}" for key in rcrt.TIME_KEYS) + "\n")
         writer = csv.writer(handle)
-        # the run's own code, tap and sound are checked against its key on reading
-        figures = [name for name in FIGURES if name not in ("code", "tap", "sound")]
-        writer.writerow(["corner", "code", "tap", "sound", "result", *figures, "error"])
+        writer.writerow(columns)
         for (corner, code, tap, sound), run in table.items():
             writer.writerow([corner, code, tap, sound, "error" if run.error else "ok",
-                             *(run.figures.get(name, "") for name in figures), run.error or ""])
+                             *(run.figures.get(name, "") for name in columns[5:-1]), run.error or ""])
+
+
+def write_samples_csv(path, samples, command):
+    """One line a sample run of the list of ((corner, code, tap), Samples): its setting, seeds, failing samples and
+    worst hold."""
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# Generated by {command}; do not edit.\n")
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "code", "tap", "first_seed", "last_seed", "weak_flip_mv", "samples_failed",
+                         "sample_errors", "worst_hold_mv", "worst_seed", "failing_seeds"])
+        for (corner, code, tap), run in samples:
+            worst = run.worst or ("", "")
+            writer.writerow([corner, code, tap, run.seeds[0], run.seeds[-1],
+                             "" if run.weak.error else run.weak.figures["weak_flip"], len(run.failing),
+                             len(run.errors), worst[1], worst[0], " ".join(map(str, run.failing))])
 
 
 # PLOT
-CELL_COLOURS = {"error": "0.75", "upsets": "#f4a582", "candidate": "#a6dba0", "undecided": "#ffffbf", "other": "white"}
+CELL_COLOURS = {"error": "0.75", "upsets": "#f4a582", "candidate": "#a6dba0", "samples": "#c2a5cf", "undecided": "#ffffbf",
+                "other": "white"}
 WEAK_MARKS = {"flip": "W flip", "no flip": "W none", "undecided": "W ?", "caught": "W write", "error": "W error"}
 SOUND_MARKS = {"hold": "S hold", "fail": "S fail", "undecided": "S ?", "error": "S error"}
 
 
-def cell_kind(outcome):
+def cell_kind(outcome, run=None):
+    """The colour of a shmoo cell; run is the setting's sample run, if any."""
     if outcome.errors:
         return "error"
     if outcome.upsets:
         return "upsets"
     if outcome.candidate:
-        return "candidate"
+        return "samples" if run is not None and sample_verdict(run) else "candidate"
     if "undecided" in (outcome.weak, outcome.sound):
         return "undecided"
     return "other"
 
 
-def plot(table, choices, path):
+def plot(table, choices, path, samples=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -557,11 +623,14 @@ def plot(table, choices, path):
     figure, axes = plt.subplots(len(choices), 1, figsize=(9, 2.9 * len(choices) + 0.6), squeeze=False)
     for axis, choice in zip(axes[:, 0], choices):
         for outcome in outcomes(choice.corner, table).values():
+            run = (samples or {}).get((choice.corner, outcome.code, outcome.tap))
             axis.add_patch(Rectangle((outcome.code - 0.5, outcome.tap - 0.5), 1, 1,
-                                     facecolor=CELL_COLOURS[cell_kind(outcome)], edgecolor="0.6", linewidth=0.5))
+                                     facecolor=CELL_COLOURS[cell_kind(outcome, run)], edgecolor="0.6", linewidth=0.5))
             marks = [WEAK_MARKS[outcome.weak], SOUND_MARKS[outcome.sound]]
             if outcome.upsets:
                 marks.append(f"U {outcome.upsets}")
+            if run is not None:
+                marks.append(f"M {len(run.failing)}/{len(run.seeds)}")
             levels = outcome.levels
             if levels is not None:
                 marks.append(f"{levels['bl_end']:.0f}/{levels['blb_end']:.0f}")
@@ -577,11 +646,12 @@ def plot(table, choices, path):
         axis.set_ylabel("one-shot tap")
         axis.set_title(f"{choice.corner}: code {code}, tap {tap}" + (" (miss)" if choice.miss else ""), fontsize=9)
     legend = [Patch(facecolor=CELL_COLOURS[kind], edgecolor="0.6", label=label) for kind, label in
-              (("candidate", "weak flips, sound holds, no upset"), ("undecided", "undecided"),
-               ("upsets", "ratio upsets"), ("error", "run error"))]
-    figure.legend(handles=legend, loc="lower center", bbox_to_anchor=(0.5, 0.02), ncol=4, fontsize=7, frameon=False)
+              (("candidate", "weak flips, sound holds, no upset"), ("samples", "a sound sample fails"),
+               ("undecided", "undecided"), ("upsets", "ratio upsets"), ("error", "run error"))]
+    figure.legend(handles=legend, loc="lower center", bbox_to_anchor=(0.5, 0.02), ncol=5, fontsize=7, frameon=False)
     figure.text(0.5, 0.005, "W weak CUT, S sound CUT (? undecided, write: caught by the write), U ratio upsets, "
-                            "BL/BLB in mV at the end of the weak run's stress; outline: chosen (red: miss)",
+                            "M failing/run sound samples, BL/BLB in mV at the end of the weak run's stress; "
+                            "outline: chosen (red: miss)",
                 ha="center", fontsize=6)
     figure.tight_layout(rect=(0, 0.06, 1, 1))
     Path(path).parent.mkdir(parents=True, exist_ok=True)
@@ -590,17 +660,40 @@ def plot(table, choices, path):
 
 
 # MAIN
-def report(table, names, folder, codes, times, command, order, table_path=TABLE):
-    """Pick, table, miss list, codes file and committed table of a table that has been read whole."""
+def check_table(table, names):
     for name in names:
         if all(table[key].error for key in grid(name)):
             raise CalibrationError(f"every run at {name} failed, for example: {table[grid(name)[0]].error}")
-    write_csv(folder / "shmoo.csv", table)
-    choices = [pick(name, table) for name in names]
 
-    lines = settings_table(choices)
-    (folder / "settings.md").write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
+
+def report_text(choices, table, samples, fresh, fresh_seed, command):
+    """The calibration report: settings, sample runs, misses, fresh draw and runs without figures."""
+    count = len(next(iter(samples.values())).seeds) if samples else 0
+    lines = [f"<!-- Generated by {command}; do not edit. -->", "", "# Calibration report", "",
+             f"Each candidate of the nominal shmoo ran with sign-off's {count} sound samples (both passes) and the "
+             "weak CUT, through signoff sim on the extracted column.", "", *settings_table(choices),
+             "", "## Sample runs", "", *candidates_table(choices, samples, table), "", "## Misses", "",
+             *miss_list(choices), "", "## Fresh draw", ""]
+    if fresh:
+        lines += [f"The chosen settings with signoff sim --seed {fresh_seed}, a score that gates nothing.", "",
+                  *fresh_table(choices, fresh, fresh_seed)]
+    else:
+        lines.append("Not run.")
+    errors = error_list(table)
+    lines += ["", "## Shmoo runs without figures", "", *(errors or ["none"])]
+    return "\n".join(lines) + "\n"
+
+
+def write_text(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".new")
+    temporary.write_text(text)
+    os.replace(temporary, path)
+
+
+def show(choices, table):
+    print("\n".join(settings_table(choices)))
     print()
     print("\n".join(miss_list(choices)))
     errors = error_list(table)
@@ -608,40 +701,57 @@ def report(table, names, folder, codes, times, command, order, table_path=TABLE)
         print(f"{len(errors)} runs gave no figures (error in the table):")
         print("\n".join(errors))
 
-    write_codes(codes, times, choices, command, order)
-    print(f"wrote {codes}")
-    write_csv(table_path, table, command)
-    print(f"wrote {table_path}")
-    return choices
+
+def by_corner(samples, name):
+    return {key[1:]: run for key, run in samples.items() if key[0] == name}
 
 
 def main(argv=sys.argv[1:]):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Nominal shmoo of every ratio code at every one-shot "
-                                     "tap, weak and sound CUT, and the pick of each corner's setting")
+                                     "tap, weak and sound CUT, the sound samples of each candidate, and the pick of "
+                                     "each corner's setting")
     parser.add_argument("--corners", help="corners with commas between them (default: those of the specification)")
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="runs at once in signoff sim")
     parser.add_argument("--out", type=Path, default=FOLDER, help="shmoo folder: times, runs, shmoo.csv, settings.md")
+    source = parser.add_mutually_exclusive_group()
+    source.add_argument("--from", dest="source", type=Path, metavar="FOLDER",
+                        help="take the shmoo from the runs of an earlier shmoo folder, without simulating; shmoo.csv "
+                             "and settings.md are written there")
+    source.add_argument("--from-table", type=Path, metavar="CSV",
+                        help="take the shmoo from a table that this command wrote, without simulating")
+    parser.add_argument("--samples", type=int, default=SAMPLES,
+                        help="sound samples of each candidate; 0 stops after the nominal pick and writes no codes file")
+    parser.add_argument("--runs", type=Path, default=RUNS, help="folder of the sample runs")
+    parser.add_argument("--from-runs", action="store_true", help="read the sample runs in --runs, without simulating")
+    parser.add_argument("--fresh-samples", type=int, default=0,
+                        help="sound samples of a fresh draw at each chosen setting, a score that gates nothing")
+    parser.add_argument("--fresh-seed", type=int, default=1, help="signoff sim --seed of the fresh draw")
     parser.add_argument("--codes", type=Path, default=ROOT / "calibration" / "codes.toml", help="codes file to write")
     parser.add_argument("--plot", type=Path, default=PLOT, help="shmoo plot to write")
     parser.add_argument("--table", type=Path, default=TABLE, help="shmoo table to write beside the codes file")
-    parser.add_argument("--from", dest="source", type=Path, metavar="FOLDER",
-                        help="pick again from the runs of an earlier shmoo folder, without simulating; shmoo.csv and "
-                             "settings.md are written there")
+    parser.add_argument("--report", type=Path, default=REPORT, help="calibration report to write")
+    parser.add_argument("--candidates", type=Path, default=CANDIDATES, help="table of the sample runs to write")
     options = parser.parse_args(argv)
     command = shlex.join([*COMMAND.split(), *argv])
 
-    try:
-        specification = corners.load()
-        names = options.corners.split(",") if options.corners else list(specification)
-        unknown = [name for name in names if name not in specification]
-        if unknown:
-            parser.error(f"unknown corners {', '.join(unknown)}; the specification has {', '.join(specification)}")
-        if options.workers < 1:
-            parser.error(f"workers = {options.workers}: at least one is needed")
-        order = {name: index for index, name in enumerate(specification)}
+    specification = corners.load()
+    names = options.corners.split(",") if options.corners else list(specification)
+    unknown = [name for name in names if name not in specification]
+    if unknown:
+        parser.error(f"unknown corners {', '.join(unknown)}; the specification has {', '.join(specification)}")
+    for name in ("workers", "samples", "fresh_samples", "fresh_seed"):
+        if getattr(options, name) < (1 if name == "workers" else 0):
+            parser.error(f"{name.replace('_', '-')} = {getattr(options, name)} is out of range")
+    if options.from_runs and not options.samples:
+        parser.error("--from-runs reads sample runs, and --samples is 0")
+    order = {name: index for index, name in enumerate(specification)}
 
+    try:
         start = time.time()
-        if options.source:
+        if options.from_table:
+            times, table = read_table(options.from_table, names)
+            folder = options.runs
+        elif options.source:
             folder = options.source
             times, _ = rcrt.read_codes(folder / "times.toml")
             table = read_shmoo(folder, names)
@@ -650,14 +760,43 @@ def main(argv=sys.argv[1:]):
             times = TIMES
             table = shmoo([specification[name] for name in names], folder, options.workers, command)
             print(f"shmoo of {', '.join(names)}: {time.time() - start:.0f} s", file=sys.stderr)
-        choices = report(table, names, folder, options.codes, times, command, order, options.table)
+        check_table(table, names)
+        if not options.from_table:
+            folder.mkdir(parents=True, exist_ok=True)
+            write_csv(folder / "shmoo.csv", table, command, times)
+
+        samples, fresh = {}, {}
+        if options.samples:
+            jobs = [(name, code, tap) for name in names for code, tap in sample_settings(outcomes(name, table))]
+            samples = run_samples(jobs, options.runs, times, options.workers, options.samples,
+                                  simulate_runs=not options.from_runs)
+            choices = [pick(name, table, by_corner(samples, name)) for name in names]
+            if options.fresh_samples:
+                jobs = [(choice.corner, *choice.setting) for choice in choices]
+                fresh = run_samples(jobs, options.runs, times, options.workers, options.fresh_samples,
+                                    options.fresh_seed, simulate_runs=not options.from_runs)
+        else:
+            choices = [pick(name, table) for name in names]
+
+        show(choices, table)
+        write_text(folder / "settings.md", "\n".join(settings_table(choices)) + "\n")
+        if options.samples:
+            write_codes(options.codes, times, choices, command, order)
+            print(f"wrote {options.codes}")
+            write_text(options.report, report_text(choices, table, samples, fresh, options.fresh_seed, command))
+            print(f"wrote {options.report}")
+            write_samples_csv(options.candidates, [*samples.items(), *fresh.items()], command)
+            print(f"wrote {options.candidates}")
+        if not options.from_table:
+            write_csv(options.table, table, command, times)
+            print(f"wrote {options.table}")
     except (CalibrationError, corners.CornerError, rcrt.BenchError, OSError) as error:
         print(f"buds.calibrate: {error}", file=sys.stderr)
         print(f"buds.calibrate: {options.codes} left as it was", file=sys.stderr)
         return 1
 
     try:
-        plot(table, choices, options.plot)
+        plot(table, choices, options.plot, samples)
     except (OSError, ValueError) as error:
         print(f"buds.calibrate: no plot: {error}", file=sys.stderr)
         return 1

@@ -22,10 +22,11 @@ PRECHARGE_MIN_NS = 13.0
 # Keys that calibration records beside a corner's setting, which the bench checks but does not use. A figure of a
 # failed run is recorded as nan.
 RECORD_FIGURES = {"t_pulse_ps", "bl_level_mv", "blb_level_mv", "bl_end_mv", "blb_end_mv", "weak_flip_mv",
-                  "good_hold_mv"}
+                  "good_hold_mv", "worst_hold_mv"}
+RECORD_COUNTS = {"samples", "samples_failed", "worst_seed"}
 RECORD_GUARDS = {"guard_shorter", "guard_longer"}
 GUARDS = ("held", "missed", "none")
-RECORD_KEYS = RECORD_FIGURES | RECORD_GUARDS
+RECORD_KEYS = RECORD_FIGURES | RECORD_COUNTS | RECORD_GUARDS
 
 FIGURES = ("weak_flip", "good_hold", "pre_stress", "bl_level", "blb_level", "bl_end", "blb_end", "ratio_upsets",
            "c_bitline_ff", "code", "tap", "t_pulse_ps")
@@ -147,6 +148,9 @@ def read_codes(path):
         for key in RECORD_FIGURES & set(entry):
             if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float)):
                 raise BenchError(f"{source}: {key} = {entry[key]!r} is no number")
+        for key in RECORD_COUNTS & set(entry):
+            if _number(entry[key], key, source, whole=True) < 0:
+                raise BenchError(f"{source}: {key} = {entry[key]!r} is negative")
         for key in RECORD_GUARDS & set(entry):
             if entry[key] not in GUARDS:
                 raise BenchError(f"{source}: {key} = {entry[key]!r} is not one of {', '.join(GUARDS)}")

@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from buds import calibrate, rcrt, sizing
+import sample_runs
+from buds import calibrate, rcrt, runs, sizing
 
 CASES = sizing.ROOT / "tests" / "cases" / "calibrate"
 CORNER = "tt"
@@ -190,7 +191,151 @@ def test_error_shown_in_the_table():
     assert choice.setting == (0, 0)
     assert "sound run error" in choice.miss
     row = calibrate.settings_table([choice])[2]
-    assert row.endswith("| none | missed | -900 | error | miss |")
+    assert row.endswith("| none | missed | -900 | error | - | - | - | miss |")
+
+
+# PICK WITH SAMPLES
+# Every sample holds by 1000 mV with no upset, and the weak CUT flips in the sample run, unless the test says
+# otherwise.
+
+def sampled(code, tap, holds=None, upsets=None, errors=(), weak=900.0, count=4):
+    runs_by_seed = {}
+    for seed in runs.expected_seeds(count):
+        if seed in errors:
+            runs_by_seed[seed] = calibrate.Run({}, "no good_held value for sample 3 in values.csv")
+        else:
+            runs_by_seed[seed] = calibrate.Run(figures(code, tap, 1, good_hold=(holds or {}).get(seed, 1000.0),
+                                                       upsets=(upsets or {}).get(seed, 0)))
+    return runs.Samples(code, tap, runs.expected_seeds(count), runs_by_seed,
+                        calibrate.Run(figures(code, tap, 0, weak_flip=weak)))
+
+
+def sample_table(found, changed=None):
+    """A holding sample run at every setting that the sample step runs, with changed={(code, tap): Samples}."""
+    settings = calibrate.sample_settings(calibrate.outcomes(CORNER, found))
+    return {**{setting: sampled(*setting) for setting in settings}, **(changed or {})}
+
+
+def test_sample_settings_add_the_longer_neighbour():
+    # code 4 tap 3 holds its nominal sound run without flipping the weak CUT, so it is run for the guard of tap 2
+    found = table(flips=every_tap(4)[1:3] + [(6, 3)], holds={(6, 0): -900.0})
+    assert calibrate.sample_settings(calibrate.outcomes(CORNER, found)) == [(4, 1), (4, 2), (4, 3), (6, 3)]
+
+
+def test_every_sample_holds():
+    found = table(flips=every_tap(4)[1:])
+    choice = calibrate.pick(CORNER, found, sample_table(found))
+    assert choice.setting == (4, 2) and choice.miss is None
+    assert (choice.guard_shorter, choice.guard_longer) == ("held", "held")
+    assert choice.samples.code == 4 and choice.samples.tap == 2
+
+
+@pytest.mark.parametrize("changed, reason", [
+    (dict(holds={2: -1000.0}), "seed 2 flipped (-1000 mV)"),
+    (dict(holds={3: 200.0}), "seed 3 undecided (200 mV)"),
+    (dict(upsets={1: 2}), "seed 1 2 ratio cells upset"),
+    (dict(errors={3}), "seed 3 no good_held value"),
+    (dict(weak=-900.0), "the weak CUT did not flip in the sample run"),
+])
+def test_a_failing_sample_drops_the_candidate(changed, reason):
+    found = table(flips=every_tap(4)[1:] + every_tap(5)[1:])
+    samples = sample_table(found, {(4, 2): sampled(4, 2, **changed)})
+    choice = calibrate.pick(CORNER, found, samples)
+    # code 4 tap 3 has no longer guard; code 5 tap 2 has both
+    assert choice.setting == (5, 2)
+    assert reason in calibrate.sample_verdict(samples[(4, 2)])
+    lines = calibrate.candidates_table([choice], {(CORNER, *key): run for key, run in samples.items()}, found)
+    row = [line for line in lines if line.startswith("| tt | 4 | 2 |")][0]
+    assert row.endswith("| error |" if "errors" in changed else "| rejected |")
+
+
+def test_longer_guard_from_the_samples():
+    # code 4 tap 3 fails one sample, so tap 2 loses its longer guard and code 5 tap 2 keeps both
+    found = table(flips=every_tap(4)[1:] + every_tap(5)[1:])
+    samples = sample_table(found, {(4, 3): sampled(4, 3, holds={4: -1000.0})})
+    assert calibrate.guards(calibrate.outcomes(CORNER, found), 4, 2, samples) == ("held", "missed")
+    assert calibrate.pick(CORNER, found, samples).setting == (5, 2)
+
+
+def test_guards_held_missed_and_none():
+    found = table(flips=every_tap(4))
+    samples = sample_table(found, {(4, 2): sampled(4, 2, holds={1: -1000.0})})
+    outcomes = calibrate.outcomes(CORNER, found)
+    assert calibrate.guards(outcomes, 4, 0, samples) == ("none", "held")
+    assert calibrate.guards(outcomes, 4, 1, samples) == ("held", "missed")
+    assert calibrate.guards(outcomes, 4, 3, samples) == ("held", "none")
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_two_holding_candidates_in_both_orders(order):
+    found = table(flips=[(6, 1), (6, 2), (3, 1), (3, 2)], holds={(3, 3): -900.0, (6, 3): -900.0})
+    samples = sample_table(found)
+    if order == "reversed":
+        found, samples = reversed_table(found), dict(reversed(list(samples.items())))
+    # both have the shorter guard held and the longer missed at tap 2, and tap 1 has both: the lower code wins
+    assert calibrate.pick(CORNER, found, samples).setting == (3, 1)
+
+
+def test_no_candidate_holds_its_samples():
+    found = table(flips=[(4, 2), (5, 1)])
+    samples = sample_table(found, {(4, 2): sampled(4, 2, holds={1: -1000.0, 2: -800.0}),
+                                   (5, 1): sampled(5, 1, holds={3: -1000.0})})
+    choice = calibrate.pick(CORNER, found, samples)
+    assert choice.setting == (5, 1)
+    assert choice.miss.startswith("no candidate holds its samples; nearest code 5 tap 1: 1 of 4 sound samples "
+                                  "failed (seed 3 flipped (-1000 mV)); code 4 tap 2: 2 of 4")
+    assert "BL 480 mV and BLB 680 mV after the pulse" in choice.miss
+    assert calibrate.miss_list([choice])[1].startswith("- tt (code 5, tap 1): no candidate holds its samples")
+
+
+def test_nearest_sampled_setting_in_both_orders():
+    found = table(flips=[(4, 2), (5, 1)])
+    first = {(4, 2): sampled(4, 2, holds={1: -1000.0}), (5, 1): sampled(5, 1, holds={3: -600.0})}
+    second = {(4, 2): sampled(4, 2, holds={1: -600.0}), (5, 1): sampled(5, 1, holds={3: -1000.0})}
+    assert calibrate.pick(CORNER, found, sample_table(found, first)).setting == (5, 1)
+    assert calibrate.pick(CORNER, found, sample_table(found, second)).setting == (4, 2)
+
+
+def test_missing_sample_run_is_an_error():
+    found = table(flips=every_tap(4)[1:])
+    samples = sample_table(found)
+    del samples[(4, 3)]
+    with pytest.raises(calibrate.CalibrationError, match="no sample run at code 4 tap 3"):
+        calibrate.pick(CORNER, found, samples)
+
+
+def test_codes_entry_of_a_sampled_choice(tmp_path):
+    found = table(flips=every_tap(4)[1:])
+    choice = calibrate.pick(CORNER, found, sample_table(found, {(4, 2): sampled(4, 2, holds={2: 700.0})}))
+    path = tmp_path / "codes.toml"
+    calibrate.write_codes(path, calibrate.TIMES, [choice], "python3 -m buds.calibrate", {})
+    entry = calibrate.tomllib.loads(path.read_text())["corners"][CORNER]
+    assert set(entry) == {"code", "tap"} | rcrt.RECORD_KEYS
+    assert (entry["samples"], entry["samples_failed"], entry["worst_hold_mv"], entry["worst_seed"]) == (4, 0, 700.0, 2)
+    assert rcrt.read_codes(path)[1][CORNER].code == 4
+
+
+def test_report_text():
+    found = table(flips=every_tap(4)[1:])
+    samples = {(CORNER, *key): run for key, run in sample_table(found).items()}
+    choice = calibrate.pick(CORNER, found, {key[1:]: run for key, run in samples.items()})
+    fresh = {(CORNER, 4, 2): sampled(4, 2, holds={10003: -1000.0}, count=3)}
+    fresh[(CORNER, 4, 2)] = runs.Samples(4, 2, runs.expected_seeds(3, 1), {
+        10001 + index: run for index, run in enumerate(fresh[(CORNER, 4, 2)].runs.values())},
+        fresh[(CORNER, 4, 2)].weak)
+    text = calibrate.report_text([choice], found, samples, fresh, 1, "python3 -m buds.calibrate")
+    assert text.startswith("<!-- Generated by python3 -m buds.calibrate; do not edit. -->")
+    assert "| tt | 4 | 2 | 540 | 560 | 560 | 570 | 570 | held | held | 900 | 900 | 0 of 4 | 1000 | 1 | chosen |" in text
+    assert "| tt | 4 | 3 | candidate | 900 | 0 of 4 | 1000 | 1 | held |" in text
+    assert "misses: none" in text
+    assert "| tt | 4 | 2 | 10001 to 10003 | 0 of 3 | 1000 | 10001 | none |" in text
+
+
+def test_cell_kind_of_a_candidate_with_failing_samples():
+    found = calibrate.outcomes(CORNER, table(flips=[(4, 2)]))
+    assert calibrate.cell_kind(found[(4, 2)]) == "candidate"
+    assert calibrate.cell_kind(found[(4, 2)], sampled(4, 2)) == "candidate"
+    assert calibrate.cell_kind(found[(4, 2)], sampled(4, 2, holds={2: -1000.0})) == "samples"
 
 
 # READING
@@ -291,6 +436,14 @@ def test_shmoo_command():
                                      "--at r_open=10000000.0 -j 3 --out build/shmoo/ss_cold")
 
 
+def test_sample_command():
+    corner = calibrate.corners.get("ss_cold")
+    assert " ".join(calibrate.sample_command(corner, 4, 2, "runs/ss_cold/code_4_tap_2", 6, 40)) == (
+        "signoff sim signoff/sram6t.toml rcrt --corner ss_cold --samples 40 --at code=4 --at tap=2 "
+        "--at r_open=10000000.0 -j 6 --out runs/ss_cold/code_4_tap_2")
+    assert calibrate.sample_command(corner, 4, 2, "x", 6, 200, seed=3)[6:10] == ["--samples", "200", "--seed", "3"]
+
+
 # CODES FILE
 
 def test_codes_file_reads_back(tmp_path):
@@ -305,7 +458,7 @@ def test_codes_file_reads_back(tmp_path):
     assert settings["ss_cold"].code == 5 and settings["ss_cold"].tap == 1
     assert settings["ss_cold"].miss.startswith("no candidate; nearest code 5 tap 1")
     entry = calibrate.tomllib.loads(path.read_text())["corners"][CORNER]
-    assert set(entry) == {"code", "tap"} | rcrt.RECORD_KEYS
+    assert set(entry) == {"code", "tap"} | rcrt.RECORD_FIGURES - {"worst_hold_mv"} | rcrt.RECORD_GUARDS
     assert entry["guard_shorter"] == entry["guard_longer"] == "held"
     assert entry["t_pulse_ps"] == 540.0
 
@@ -345,20 +498,73 @@ def write_shmoo(folder, found, corner=CORNER):
     calibrate.write_times(folder / "times.toml", calibrate.TIMES, "test")
 
 
-def test_from_folder(tmp_path, capsys):
+def outputs(tmp_path):
+    return ["--codes", str(tmp_path / "codes.toml"), "--plot", str(tmp_path / "shmoo.png"), "--table",
+            str(tmp_path / "table.csv"), "--report", str(tmp_path / "report.md"), "--candidates",
+            str(tmp_path / "candidates.csv"), "--runs", str(tmp_path / "runs")]
+
+
+def test_nominal_pick_from_folder(tmp_path, capsys):
     write_shmoo(tmp_path / "shmoo", table(flips=every_tap(4)[1:], errors={(7, 0, 1)}))
-    codes, picture = tmp_path / "codes.toml", tmp_path / "shmoo.png"
-    assert calibrate.main(["--from", str(tmp_path / "shmoo"), "--corners", CORNER, "--codes", str(codes),
-                           "--plot", str(picture), "--table", str(tmp_path / "table.csv")]) == 0
+    assert calibrate.main(["--from", str(tmp_path / "shmoo"), "--corners", CORNER, "--samples", "0",
+                           *outputs(tmp_path)]) == 0
     committed = (tmp_path / "table.csv").read_text().splitlines()
-    assert committed[0].startswith("# Generated by python3 -m buds.calibrate --from") and len(committed) == 74
-    assert rcrt.read_codes(codes)[1][CORNER].code == 4
-    assert picture.stat().st_size > 0
+    assert committed[0].startswith("# Generated by python3 -m buds.calibrate --from") and len(committed) == 75
+    assert committed[1] == "# times write_ns=20.0 settle_ns=60.0 precharge_ns=15.0 stress_ns=5.0 read_ns=5.0"
+    assert not (tmp_path / "codes.toml").exists() and not (tmp_path / "report.md").exists()
+    assert (tmp_path / "shmoo.png").stat().st_size > 0
     assert (tmp_path / "shmoo" / "settings.md").read_text().splitlines()[2].startswith("| tt | 4 | 2 | 540 |")
-    lines = (tmp_path / "shmoo" / "shmoo.csv").read_text().splitlines()
-    assert len(lines) == 73
     assert "tt,7,0,1,error," in (tmp_path / "shmoo" / "shmoo.csv").read_text()
     assert "misses: none" in capsys.readouterr().out
+
+
+def write_sample_runs(folder, settings, seeds, changed=None):
+    calibrate.write_times(folder / "times.toml", calibrate.TIMES, "test")
+    for code, tap in settings:
+        sample_runs.write(calibrate.sample_folder(folder, CORNER, code, tap), CORNER, code, tap, seeds,
+                          **(changed or {}).get((code, tap), {}))
+
+
+def test_calibration_from_table_and_runs(tmp_path):
+    shmoo = table(flips=every_tap(4)[1:] + every_tap(5)[1:])
+    calibrate.write_csv(tmp_path / "shmoo.csv", shmoo, "test", calibrate.TIMES)
+    settings = calibrate.sample_settings(calibrate.outcomes(CORNER, shmoo))
+    write_sample_runs(tmp_path / "runs", settings, runs.expected_seeds(40), {(4, 2): {"holds": {7: -1000.0}}})
+    write_sample_runs(tmp_path / "runs", [], ())
+    for code, tap in [(5, 2)]:
+        sample_runs.write(calibrate.sample_folder(tmp_path / "runs", CORNER, code, tap, 3), CORNER, code, tap,
+                          runs.expected_seeds(20, 3), holds={30005: 450.0})
+    assert calibrate.main(["--from-table", str(tmp_path / "shmoo.csv"), "--corners", CORNER, "--from-runs",
+                           "--fresh-samples", "20", "--fresh-seed", "3", *outputs(tmp_path)]) == 0
+    assert rcrt.read_codes(tmp_path / "codes.toml")[1][CORNER].code == 5
+    report = (tmp_path / "report.md").read_text()
+    assert "| tt | 4 | 2 | candidate | 900 | 1 of 40 | -1000 | 7 | rejected |" in report
+    assert "| tt | 5 | 2 | 30001 to 30020 | 1 of 20 | 450 | 30005 | seed 30005: undecided (450 mV) |" in report
+    assert not (tmp_path / "table.csv").exists()
+    candidates = (tmp_path / "candidates.csv").read_text().splitlines()
+    assert candidates[0].startswith("# Generated by python3 -m buds.calibrate --from-table")
+    assert len(candidates) == 2 + len(settings) + 1
+
+
+def test_sample_runs_at_other_times(tmp_path):
+    shmoo = table(flips=[(4, 2)])
+    calibrate.write_csv(tmp_path / "shmoo.csv", shmoo, "test", calibrate.TIMES)
+    write_sample_runs(tmp_path / "runs", [(4, 2), (4, 3)], runs.expected_seeds(40))
+    calibrate.write_times(tmp_path / "runs" / "times.toml", {**calibrate.TIMES, "stress_ns": 20.0}, "test")
+    assert calibrate.main(["--from-table", str(tmp_path / "shmoo.csv"), "--corners", CORNER, "--from-runs",
+                           *outputs(tmp_path)]) == 1
+    assert not (tmp_path / "codes.toml").exists()
+
+
+def test_sample_runs_of_another_draw_fail(tmp_path):
+    shmoo = table(flips=[(4, 2)])
+    calibrate.write_csv(tmp_path / "shmoo.csv", shmoo, "test", calibrate.TIMES)
+    write_sample_runs(tmp_path / "runs", [(4, 2), (4, 3)], runs.expected_seeds(40, 2))
+    (tmp_path / "codes.toml").write_text("# committed\n")
+    assert calibrate.main(["--from-table", str(tmp_path / "shmoo.csv"), "--corners", CORNER, "--from-runs",
+                           *outputs(tmp_path)]) == 1
+    assert (tmp_path / "codes.toml").read_text() == "# committed\n"
+    assert not (tmp_path / "report.md").exists()
 
 
 @pytest.mark.parametrize("broken", ["no folder", "no output", "every run failed"])
@@ -371,8 +577,7 @@ def test_failed_shmoo_leaves_the_codes_file(tmp_path, broken):
                                              for sound in calibrate.SOUND)))
     if broken == "no output":
         (folder / f"{CORNER}.log").unlink()
-    assert calibrate.main(["--from", str(folder), "--corners", CORNER, "--codes", str(codes),
-                           "--plot", str(tmp_path / "shmoo.png"), "--table", str(tmp_path / "table.csv")]) == 1
+    assert calibrate.main(["--from", str(folder), "--corners", CORNER, *outputs(tmp_path)]) == 1
     assert codes.read_text() == "# committed\n"
     assert not (tmp_path / "table.csv").exists()
     assert not (tmp_path / "shmoo.png").exists()

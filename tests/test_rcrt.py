@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from buds import blocks, corners, defects, ngspice, rcrt, search, sizing
+from buds import blocks, corners, defects, ngspice, rcrt, runs, search, sizing
 
 CASES = Path(__file__).parent / "cases" / "rcrt"
 VDD = 1.2
@@ -343,24 +343,19 @@ def test_mismatch_sample_is_kept_across_reset(tmp_path, extraction):
 # HAND ESTIMATE OF THE CHOSEN SETTING
 def shmoo_rows(corner_name):
     """{(code, tap): figures} of the committed shmoo's weak runs at a corner."""
-    lines = [line for line in (sizing.ROOT / "calibration" / "shmoo.csv").read_text().splitlines()
-             if not line.startswith("#")]
-    found = {}
-    for row in csv.DictReader(lines):
-        if row["corner"] == corner_name and row["sound"] == "0" and row["result"] == "ok":
-            found[int(row["code"]), int(row["tap"])] = {name: float(value) for name, value in row.items()
-                                                        if name in rcrt.FIGURES}
-    return found
+    _, table = runs.read_table(sizing.ROOT / "calibration" / "shmoo.csv", [corner_name])
+    return {(code, tap): run.figures for (_, code, tap, sound), run in table.items() if not sound and not run.error}
 
 
-def test_nominal_setting_at_tt_against_hand(tmp_path):
+@pytest.mark.parametrize("corner_name", list(corners.load()))
+def test_chosen_setting_against_hand(tmp_path, corner_name):
     """The bitline level per code is k cells of read current for the width on RWL0 on the bitline capacitance, and
     the chosen tap must bring BL, with its rise during the stress, below the weak CUT's flip level at the code."""
-    corner = corners.get("tt")
+    corner = corners.get(corner_name)
     read_ua = ngspice.run("iread", search.bench_deck("iread", sizing.load(), corner), tmp_path / "iread",
                           expected=("read_current",)).values["read_current"]
-    chosen = rcrt.read_codes(rcrt.CODES_FILE)[1]["tt"]
-    shmoo = shmoo_rows("tt")
+    chosen = rcrt.read_codes(rcrt.CODES_FILE)[1][corner_name]
+    shmoo = shmoo_rows(corner_name)
     vdd_mv = 1e3 * corner.vdd
 
     def drop_mv(cells, figures):
@@ -374,8 +369,13 @@ def test_nominal_setting_at_tt_against_hand(tmp_path):
     assert vdd_mv - lower["bl_level"] == pytest.approx(drop_mv(2, lower), rel=0.3)
     assert lower["blb_level"] < lower["bl_level"]
 
-    held = [figures["bl_end"] for (code, _), figures in shmoo.items()
-            if code == chosen.code and rcrt.outcome(figures["weak_flip"]) != "pass"]
-    assert held, "the weak CUT flips at every tap of the chosen code, so no flip level can be taken"
-    rise_mv = here["bl_end"] - here["bl_level"]
-    assert vdd_mv - drop_mv(chosen.code, here) + rise_mv < min(held)
+    # The flip level at the code lies between the highest BL end that flipped the weak CUT and the lowest that did
+    # not. Where every tap of the code flips it, only the first bound is known.
+    ends = {tap: figures["bl_end"] for (code, tap), figures in shmoo.items() if code == chosen.code}
+    flips = {tap: rcrt.outcome(shmoo[chosen.code, tap]["weak_flip"]) == "pass" for tap in ends}
+    estimate = vdd_mv - drop_mv(chosen.code, here) + here["bl_end"] - here["bl_level"]
+    assert any(flips.values())
+    assert estimate <= max(ends[tap] for tap in ends if flips[tap]) + 0.3 * drop_mv(chosen.code, here)
+    held = [ends[tap] for tap in ends if not flips[tap]]
+    if held:
+        assert estimate < min(held)
