@@ -46,8 +46,9 @@ First review
      - Every mismatch deck that Buds writes sets ``.option seed``. The final calibration pass runs through
        ``signoff sim`` on the extracted netlist.
      - ``tests/test_montecarlo.py`` runs one butterfly sample twice (identical figures) and two seeds
-       (different figures). The final pass through ``signoff sim`` comes with calibration and is not written
-       yet.
+       (different figures). ``make calibrate`` runs every candidate through ``signoff sim --samples 40`` and
+       reads sign-off's samples 1 to 40 back from ``spec/values.csv``. Another set of samples fails the reading
+       (``tests/test_runs.py``, ``tests/test_calibrate.py::test_sample_runs_of_another_draw_fail``).
    * - R4
      - A fixed 0.25 ns pulse overwrote minority ratio cells at sf_hot and tt (code 3) and at ff_hot (codes 1
        to 3). A 0.15 ns pulse could not reach a detecting level at ss_cold.
@@ -245,14 +246,14 @@ Review of the RCRT periphery change
      - Calibration was given as fewer runs than it needs.
      - minor
      - About 1,160 runs with both passes in one process, about 4 CPU-hours, outside CI.
-     - The shmoo's run times in ``doc/detection.md``. The 40-sample calibration comes with the next part of
-       the calibration and is not written yet.
+     - The run times in ``doc/calibration.md``: 360 shmoo runs and 1,107 sample runs (27 settings), about
+       12,000 CPU seconds in all, and the fresh draw beside them.
    * - p2
      - A setting's verdict changes with the seed set (at ss_cold one flip in seeds 1 to 20, none in 21 to 40).
      - minor
      - Calibration draws exactly sign-off's samples (as R3).
-     - The shmoo runs through ``signoff sim``, and good_held judges sign-off's own samples. The 40-sample
-       calibration pass is not written yet.
+     - The shmoo and the sample runs go through ``signoff sim``, and good_held judges sign-off's own samples.
+       The fresh draw in ``doc/calibration.md`` shows how far another seed set moves the verdict.
    * - p3
      - Calibration needs nominal runs of both the weak and the sound cell.
      - minor
@@ -474,7 +475,7 @@ t_stress is a swept design value. Its cases were worked by hand, without simulat
      - The calibration budget was about half of what the runs need.
      - minor
      - The budget says 7 to 8 CPU-hours.
-     - The nominal shmoo took 3,580 CPU seconds (``doc/detection.md``). The 40-sample part is not written yet.
+     - The nominal shmoo took 3,463 CPU seconds and the 40-sample runs 8,535 (``doc/calibration.md``).
    * - d2
      - ``reset`` after ``alterparam`` may read the kit models again, so the short form pays the start-up twice.
      - minor
@@ -552,14 +553,17 @@ cases with schematic-level simulations of trial sizes of its own (``/tmp`` decks
    * - V6
      - One code can give four candidates, so the 40-sample runs may be two to four times the budget.
      - minor
-     - Left to the 40-sample calibration, which is not written yet.
-     - None yet.
+     - Every candidate runs with its 40 samples: 27 settings over the five corners (2 at ss_cold, 8 at
+       ff_hot), 1,107 runs and 8,535 CPU seconds, 26 minutes on six cores, outside CI.
+     - The run time in ``doc/calibration.md``.
    * - V7
      - The nominal sound cell held at every width at code 4 in the plan's probe, while 2 of 20 seeds flipped
        at ss_cold, so the nominal stand-in says least at code 4.
      - minor
-     - The code 4 settings (tt, ss_cold and sf_hot) are named as resting on the 40 sign-off samples.
-     - good_held at every corner: all 200 samples held at the chosen settings (``doc/detection.md``).
+     - The calibration runs every candidate with the 40 sign-off samples, so the code 4 settings no longer
+       rest on the nominal sound cell.
+     - ``calibration/report.md``: every code 4 candidate held its 40 samples, and six code 5 and code 6
+       candidates that held nominally did not. good_held at every corner in sign-off.
 
 Cases that held: the 1.0/0.35 precharge pair charges 130 fF within 10 mV in 9.2 ns at ss_cold, ``m = 56`` on the
 kit's nfet scales its current 56 times, the load devices leak 17 nA at ff_hot, a weak cell keeps Q within 5 mV of

@@ -9,7 +9,7 @@ the floating bitlines that are then applied to the cell under test.
 The blocks that sign-off judges are the bitcell (`doc/bitcell.md`), the 8-cell ratio group `ratio8`, the 8x8 array
 `array8x8`, the RCRT column `rcrt_column` and its ratio wordline driver `rwl_driver` (`doc/arrays.md`), and the
 column's test one-shot `oneshot` (`doc/oneshot.md`). The weak-cell test runs on the extracted column in the `rcrt`
-bench, and its ratio code and tap are calibrated per corner (`doc/detection.md`).
+bench (`doc/detection.md`), and its ratio code and tap are calibrated per corner (`doc/calibration.md`).
 
 The sizes are kept in `design/sizing.toml`, which the sizing search writes (`doc/search.md`). The schematics are
 drawn in xschem, the layouts are drawn by our own klayout.db scripts under the logic rules, and the benches are
@@ -20,7 +20,7 @@ ngspice decks. Every block is judged by `signoff` after extraction at the five c
 
 | command | what it does |
 | --- | --- |
-| `make` | the main job: installs the Python packages, runs the sizing search and the shmoo (each once in a fresh `build/`), builds the netlists and layouts, extracts them and runs the sign-off |
+| `make` | the main job: installs the Python packages, runs the sizing search, the shmoo and the calibration (each once in a fresh `build/`), builds the netlists and layouts, extracts them and runs the sign-off |
 | `make test` | installs the Python packages, extracts the layouts and runs the tests |
 
 Other targets: `make size` runs the sizing search again and rewrites `design/sizing.toml`, `make netlists`, `make
@@ -30,8 +30,11 @@ committed sizing. On a clean clone with 2 cores (`make size WORKERS=2`) 300 eval
 cb1a405, and 22 minutes with five runs at once on an 8-core machine. It starts from `design/start.toml`, the first
 sizing from the hand equations, which `make start` writes again. `python3 -m buds.oneshot` runs every ratio code at
 every one-shot tap on the schematic column and prints the bitline levels (`doc/oneshot.md`). `make shmoo` runs the
-rcrt bench at every code and tap at every corner through `signoff sim` and rewrites `calibration/codes.toml`, which
-the bench reads (`doc/detection.md`).
+rcrt bench at every code and tap at every corner through `signoff sim` and rewrites `calibration/shmoo.csv`, and
+`make calibrate` runs each candidate of that table with the 40 sound samples of sign-off, picks each corner's code
+and tap and rewrites `calibration/codes.toml`, which the bench reads, with its report `calibration/report.md`
+(`doc/calibration.md`). `FRESH_SAMPLES` (200) and `FRESH_SEED` (1) set the fresh draw that `make calibrate` runs at
+the chosen settings as a score.
 Built files go to `build/`.
 
 ## Sign-off
@@ -42,7 +45,7 @@ Only a last line of SIGNOFF PASS is signed off. What is not met or not built yet
 which CI prints.
 
 CI (`.ci/run`) builds every netlist and layout from source, runs `make test` and `signoff run` whole, and fails when
-either fails. It does not run the sizing search or the shmoo. On a clean clone with an empty HOME and 2 cores it
+either fails. It does not run the sizing search, the shmoo or the calibration. On a clean clone with an empty HOME and 2 cores it
 took 20 minutes 24 seconds at commit 678175d, 1,075 seconds of it in the spec check of `signoff run`, which includes
 the rcrt bench's 210 runs (200 sound samples at about 8.4 CPU seconds each) and the one-shot's 40 mismatch samples at
 ss_cold. Before the rcrt bench it took 4 minutes 45 seconds at commit cb1a405 (205 seconds of spec check), and

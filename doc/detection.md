@@ -4,7 +4,7 @@ The weak-cell test runs on the extracted `rcrt_column`. Eight ratio cells on RWL
 k - 1 store 0 on their BL side), the one-shot pulses all eight together, and the floating bitlines are then applied to
 the cell under test (CUT), the column cell on WL0. A CUT with a 10 MOhm open in its Q-side pull-up drain flips, and a
 sound CUT holds. The bench is `python3 -m buds.rcrt` (`buds/rcrt.py`), a command bench of `signoff/sram6t.toml`, and
-the settings come from `calibration/codes.toml`, which `make shmoo` writes.
+the settings come from `calibration/codes.toml`, which `make calibrate` writes (`doc/calibration.md`).
 
 ## Bench
 
@@ -125,41 +125,18 @@ tap=0,3 --at sound=0,1 --at stress_ns=5,10,20,50 --at r_open=1e7`, with write 20
 
 ## Shmoo
 
-`make shmoo` (`python3 -m buds.calibrate`) runs every code 0 to 8 at every tap 0 to 3 at every corner, weak and
-nominal sound CUT, through `signoff sim` on the extracted netlists, so its runs are those of sign-off. It writes
-`calibration/codes.toml`, `calibration/shmoo.csv` (the figures of all 360 runs) and `doc/shmoo.png`. The committed
-files come from `make shmoo WORKERS=4` on a clean clone of commit 678175d, on four cores of an 8-core machine: 862 s,
-3,250 CPU seconds. An earlier set of the same runs, made with one `signoff sim` command a corner and six runs at
-once and picked with `python3 -m buds.calibrate --from`, gave the same figures in every run.
+`make shmoo` (`python3 -m buds.calibrate --samples 0`) runs every code 0 to 8 at every tap 0 to 3 at every corner,
+weak and nominal sound CUT, through `signoff sim` on the extracted netlists, so its runs are those of sign-off. It
+writes `calibration/shmoo.csv` (the figures of all 360 runs and the design times they ran at) and `doc/shmoo.png`,
+and prints the nominal pick. The committed table comes from `make shmoo WORKERS=6` on the tree of commit fe1e755 on
+an 8-core machine: 615 s, 3,463 CPU seconds. Its figures equal, run for run, those of the first shmoo made by `make
+shmoo WORKERS=4` at commit 678175d.
 
 ![shmoo](shmoo.png)
 
 A setting is a candidate when the weak CUT flips, the nominal sound CUT holds in both passes and neither run upset a
-ratio cell. The shorter guard holds when the weak CUT still flips at the next shorter tap, and the longer guard when
-the sound CUT still holds without upsets at the next longer tap. Tap 0 and tap 3 have no neighbour on one side
-(guard "none"). The pick prefers two guards held, then one, then none, and among equals the lower code and then the
-shorter tap. The nominal sound CUT stands in for the 40 samples here.
-
-## Settings
-
-| corner | code | tap | RWL0 (ps) | BL / BLB after pulse (mV) | BL / BLB end of stress (mV) | shorter guard | longer guard |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 4 | 2 | 559 | 486 / 472 | 515 / 313 | held | held |
-| ss_cold | 4 | 2 | 991 | 337 / 324 | 363 / 202 | missed | held |
-| ff_hot | 5 | 2 | 392 | 508 / 805 | 12 / 738 | held | held |
-| sf_hot | 4 | 2 | 681 | 429 / 417 | 454 / 319 | held | held |
-| fs_cold | 5 | 1 | 812 | 301 / 586 | 34 / 477 | held | held |
-
-The levels are those of the weak run, whose BL collapses once the CUT has flipped (ff_hot and fs_cold at code 5).
-No corner is on the miss list. At these settings the rcrt bench of commit 678175d (`signoff sim
-signoff/sram6t.toml rcrt -j 6`, the sign-off runs of the bench) gave weak_flip 1080 to 1320 mV and ratio_upsets 0 at every corner, and every one of
-the 200 sound samples held (good_hold 1080 to 1320 mV).
-
-The hand estimate of the tt setting in `tests/test_rcrt.py` takes the read current of the iread bench (41 uA) for
-the RWL0 width on c_bitline_ff: at code 4 tap 2 it gives a drop of 808 mV on each bitline against 714 and 728 mV
-simulated, and at code 2 a BL drop of 404 mV against 362 mV, with BL above BLB. With the rise during the stress the
-hand level at the chosen tap is 421 mV, below the 590 mV that BL still had at the end of the stress at code 4 tap 0,
-where the weak CUT held.
+ratio cell. The calibration runs the candidates with the sound samples of sign-off and picks each corner's setting
+(`doc/calibration.md`). The plot marks the failing samples of each setting that the calibration ran.
 
 ## What failed where
 
@@ -170,9 +147,11 @@ where the weak CUT held.
   tap 3 and code 7 tap 3. No chosen setting or its neighbours upset a cell.
 - Codes 5 to 8 flip the sound CUT at most taps, because the high BLB lifts its 0 node (What the stress does in the
   plan). Code 4 holds the nominal sound CUT at every tap and corner, so the nominal shmoo says least there, and the
-  code 4 settings at tt, ss_cold and sf_hot rest on the 40 samples of sign-off, which held.
+  code 4 settings rest on the sample runs of the calibration.
 - weak_detected_1meg (stretch): with a 1 MOhm open the CUT holds at tt (-998 mV), ss_cold (-908 mV) and sf_hot
-  (-888 mV) at the settings chosen for 10 MOhm, and flips at ff_hot and fs_cold.
+  (-888 mV) at the settings chosen for 10 MOhm (`signoff run` at commit 678175d), and flips at ff_hot. At fs_cold
+  it flipped at code 5 tap 1 and holds (-915 mV, `signoff sim signoff/sram6t.toml rcrt --corner fs_cold`) at code 5
+  tap 0, where the calibration moved fs_cold.
 
 ## Faults
 
