@@ -45,11 +45,12 @@ Only a last line of SIGNOFF PASS is signed off. What is not met or not built yet
 which CI prints.
 
 CI (`.ci/run`) builds every netlist and layout from source, runs `make test` and `signoff run` whole, and fails when
-either fails. It does not run the sizing search, the shmoo or the calibration. On a clean clone with an empty HOME and 2 cores it
-took 20 minutes 24 seconds at commit 678175d, 1,075 seconds of it in the spec check of `signoff run`, which includes
-the rcrt bench's 210 runs (200 sound samples at about 8.4 CPU seconds each) and the one-shot's 40 mismatch samples at
-ss_cold. Before the rcrt bench it took 4 minutes 45 seconds at commit cb1a405 (205 seconds of spec check), and
-6 minutes 52 seconds at commit 6873737, before the transient decks had maximum steps (`doc/steps.md`).
+either fails. It does not run the sizing search, the shmoo or the calibration. On a clean clone with an empty HOME
+and 2 cores it took 19 minutes 27 seconds at commit 18ca798, 984 seconds of it in the spec check of `signoff run`,
+which includes the rcrt bench's 210 runs (200 sound samples at about 8.4 CPU seconds each) and the one-shot's 40
+mismatch samples at ss_cold. Before the rcrt bench it took 4 minutes 45 seconds at commit cb1a405 (205 seconds of
+spec check), and 6 minutes 52 seconds at commit 6873737, before the transient decks had maximum steps
+(`doc/steps.md`).
 `make steps` compares every transient deck with the same deck at a 1 ps maximum step.
 
 ## Tools

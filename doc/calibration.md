@@ -106,6 +106,12 @@ a score that gates nothing:
 | sf_hot | 4 | 2 | 10001 to 10200 | 0 of 200 | 1080 | 10060 | none |
 | fs_cold | 5 | 0 | 10001 to 10200 | 0 of 200 | 1080 | 10001 | none |
 
+### Sign-off at the chosen settings
+
+`signoff run` in CI on a clean clone of commit 18ca798 read these settings from the codes file. weak_detected
+gave 1080 to 1320 mV, ratio_upsets 0 at every corner, and every one of the 200 sound samples of good_held held (least
+1079.97 mV, sf_hot sample 21).
+
 ## What limits each corner
 
 We count the margin of a setting in taps within its code, on the weak side (shorter taps that still flip the

@@ -149,9 +149,9 @@ ratio cell. The calibration runs the candidates with the sound samples of sign-o
   plan). Code 4 holds the nominal sound CUT at every tap and corner, so the nominal shmoo says least there, and the
   code 4 settings rest on the sample runs of the calibration.
 - weak_detected_1meg (stretch): with a 1 MOhm open the CUT holds at tt (-998 mV), ss_cold (-908 mV) and sf_hot
-  (-888 mV) at the settings chosen for 10 MOhm (`signoff run` at commit 678175d), and flips at ff_hot. At fs_cold
-  it flipped at code 5 tap 1 and holds (-915 mV, `signoff sim signoff/sram6t.toml rcrt --corner fs_cold`) at code 5
-  tap 0, where the calibration moved fs_cold.
+  (-888 mV) at the settings chosen for 10 MOhm, and flips at ff_hot (`signoff run` at commit 18ca798). At
+  fs_cold it flipped at code 5 tap 1 (commit 678175d) and holds (-915 mV) at code 5 tap 0, where the calibration
+  moved fs_cold.
 
 ## Faults
 
