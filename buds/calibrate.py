@@ -12,8 +12,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from buds import corners, rcrt
-from buds.runs import (BENCH, FIGURES, WHOLE, CalibrationError, Run, Samples, expected_seeds, parse_log,
-                       parse_reported, read_run, read_samples, read_table, run_folders, table_columns)
+from buds.runs import (BENCH, CalibrationError, Run, Samples, expected_seeds, parse_reported, read_run, read_samples,
+                       read_table, run_folders, table_columns, weak_outcome)
 from buds.sizing import ROOT
 
 CONFIG = Path("signoff") / "sram6t.toml"
@@ -33,7 +33,8 @@ TABLE = ROOT / "calibration" / "shmoo.csv"
 CODES = tuple(rcrt.CODES)
 TAPS = tuple(rcrt.TAPS)
 SOUND = (0, 1)
-BAR_MV = rcrt.BAR_MV
+
+
 @dataclass(frozen=True)
 class Outcome:
     """The weak and nominal sound runs of one setting of a corner. The weak CUT gives flip, no flip, undecided,
@@ -45,17 +46,14 @@ class Outcome:
 
     @property
     def weak(self):
-        if self.weak_run.error:
-            return "error"
-        if self.weak_run.figures["pre_stress"] < BAR_MV:
-            return "caught"
-        return _against_bars(self.weak_run.figures["weak_flip"], "flip", "no flip")
+        return "error" if self.weak_run.error else weak_outcome(self.weak_run.figures)
 
     @property
     def sound(self):
         if self.sound_run.error:
             return "error"
-        return _against_bars(self.sound_run.figures["good_hold"], "hold", "fail")
+        verdict = rcrt.outcome(self.sound_run.figures["good_hold"])
+        return {"pass": "hold", "fail": "fail", "undecided": "undecided"}[verdict]
 
     @property
     def upsets(self):
@@ -70,6 +68,11 @@ class Outcome:
     @property
     def candidate(self):
         return self.weak == "flip" and self.sound == "hold" and self.upsets == 0
+
+    @property
+    def clean(self):
+        """The nominal sound CUT holds and neither run failed or upset a ratio cell."""
+        return self.sound == "hold" and not self.errors and self.upsets == 0
 
     @property
     def levels(self):
@@ -92,10 +95,6 @@ class Choice:
     @property
     def setting(self):
         return self.outcome.code, self.outcome.tap
-
-
-def _against_bars(value_mv, above, below):
-    return {"pass": above, "fail": below, "undecided": "undecided"}[rcrt.outcome(value_mv)]
 
 
 def read_corner(folder, corner):
@@ -141,8 +140,7 @@ def guards(found, code, tap, samples=None):
         shorter = "held" if found[(code, tap - 1)].weak == "flip" else "missed"
     if tap == TAPS[-1]:
         return shorter, "none"
-    neighbour = found[(code, tap + 1)]
-    clean = neighbour.sound == "hold" and not neighbour.errors and neighbour.upsets == 0
+    clean = found[(code, tap + 1)].clean
     if samples is None or not clean:
         return shorter, "held" if clean else "missed"
     if (code, tap + 1) not in samples:
@@ -156,10 +154,8 @@ def sample_settings(found):
     runs hold with no upset, for the longer guard."""
     settings = {(outcome.code, outcome.tap) for outcome in found.values() if outcome.candidate}
     for code, tap in list(settings):
-        if tap != TAPS[-1]:
-            neighbour = found[(code, tap + 1)]
-            if neighbour.sound == "hold" and not neighbour.errors and neighbour.upsets == 0:
-                settings.add((code, tap + 1))
+        if tap != TAPS[-1] and found[(code, tap + 1)].clean:
+            settings.add((code, tap + 1))
     return sorted(settings)
 
 
@@ -379,13 +375,12 @@ def run_samples(jobs, folder, times, workers, count, seed=None, simulate_runs=Tr
     own folder under folder, at the design times of the shmoo; without simulate_runs, the runs already there are
     read, and they must have run at those times."""
     specification = corners.load()
-    if simulate_runs:
-        write_times(Path(folder) / "times.toml", times, f"{COMMAND} (sample runs)")
-    else:
+    if not simulate_runs:
         ran, _ = rcrt.read_codes(Path(folder) / "times.toml")
         if ran != times:
             raise CalibrationError(f"{folder}: the sample runs ran at other times than the shmoo ({ran})")
-    if simulate_runs:
+    else:
+        write_times(Path(folder) / "times.toml", times, f"{COMMAND} (sample runs)")
         with progress(len(jobs) * (count + 1)) as bar:
             for corner, code, tap in jobs:
                 out = sample_folder(folder, corner, code, tap, seed).resolve()
@@ -595,8 +590,8 @@ def write_samples_csv(path, samples, command):
 
 
 # PLOT
-CELL_COLOURS = {"error": "0.75", "upsets": "#f4a582", "candidate": "#a6dba0", "samples": "#c2a5cf", "undecided": "#ffffbf",
-                "other": "white"}
+CELL_COLOURS = {"error": "0.75", "upsets": "#f4a582", "candidate": "#a6dba0", "samples": "#c2a5cf",
+                "undecided": "#ffffbf", "other": "white"}
 WEAK_MARKS = {"flip": "W flip", "no flip": "W none", "undecided": "W ?", "caught": "W write", "error": "W error"}
 SOUND_MARKS = {"hold": "S hold", "fail": "S fail", "undecided": "S ?", "error": "S error"}
 

@@ -101,14 +101,8 @@ def run_folders(folder):
     return found
 
 
-def read_run(key, reported, folders):
-    """The Run of one key: the figures of its command.log if signoff reported figures for it, else an error."""
-    _, code, tap, sound = key
-    if key not in reported:
-        return Run({}, "signoff sim reported no result for this run")
-    if reported[key] is not None:
-        return Run({}, f"run failed: {reported[key]}")
-    paths = folders.get(key, [])
+def read_folder(paths, code, tap, sound):
+    """The Run of the one run folder in paths: the figures of its command.log, which must be of this setting."""
     if len(paths) != 1:
         names = ", ".join(path.name for path in paths)
         return Run({}, f"{len(paths)} run folders: {names}" if paths else "no run folder")
@@ -126,6 +120,20 @@ def read_run(key, reported, folders):
     return Run(figures)
 
 
+def read_run(key, reported, folders):
+    """The Run of one key: the figures of its command.log if signoff reported figures for it, else an error."""
+    if key not in reported:
+        return Run({}, "signoff sim reported no result for this run")
+    if reported[key] is not None:
+        return Run({}, f"run failed: {reported[key]}")
+    return read_folder(folders.get(key, []), *key[1:])
+
+
+def weak_outcome(figures):
+    """flip, no flip or undecided at the bars, or caught where the write left the weak CUT under the bar."""
+    if figures["pre_stress"] < rcrt.BAR_MV:
+        return "caught"
+    return {"pass": "flip", "fail": "no flip", "undecided": "undecided"}[rcrt.outcome(figures["weak_flip"])]
 
 
 def table_columns():
@@ -198,8 +206,8 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SAMPLE_ROW = "good_held"
 WEAK_ROW = "weak_detected"
 SEED_BLOCK = 10000  # signoff sim --seed S draws samples S * 10000 + 1 onwards
-_SAMPLE_FOLDER = re.compile(r"^(?P<corner>.+?)_code_(?P<code>[0-9.]+)(?:_r_open_(?P<r_open>[^_]+))?_tap_(?P<tap>[0-9.]+)"
-                            r"(?:_sample_(?P<sample>[0-9]+))?$")
+_SAMPLE_FOLDER = re.compile(r"^(?P<corner>.+?)_code_(?P<code>[0-9.]+)(?:_r_open_(?P<r_open>[^_]+))?"
+                            r"_tap_(?P<tap>[0-9.]+)(?:_sample_(?P<sample>[0-9]+))?$")
 
 
 @dataclass(frozen=True)
@@ -233,8 +241,7 @@ class Samples:
 
     @property
     def weak_flips(self):
-        return not self.weak.error and rcrt.outcome(self.weak.figures["weak_flip"]) == "pass" \
-            and self.weak.figures["pre_stress"] >= rcrt.BAR_MV
+        return not self.weak.error and weak_outcome(self.weak.figures) == "flip"
 
     @property
     def holds(self):
@@ -321,19 +328,12 @@ def _sample_folders(runs):
 def _sample_run(paths, sample, code, tap, value_mv):
     """The Run of a sample (or of the weak run, sample None) from its command.log, checked against values.csv."""
     sound = int(sample is not None)
-    if len(paths) != 1:
-        return Run({}, f"{len(paths)} run folders" if paths else "no run folder")
-    log = paths[0] / "command.log"
-    try:
-        figures = parse_log(log.read_text())
-    except (CalibrationError, UnicodeDecodeError, OSError) as error:
-        return Run({}, f"{log}: {error}")
-    if (figures["code"], figures["tap"], figures["sound"]) != (code, tap, sound):
-        return Run({}, f"{log}: printed code {figures['code']}, tap {figures['tap']}, sound {figures['sound']}")
+    run = read_folder(paths, code, tap, sound)
     figure = "good_hold" if sound else "weak_flip"
-    if not math.isclose(figures[figure], value_mv, rel_tol=1e-5, abs_tol=0.01):
-        return Run({}, f"{log}: {figure} = {figures[figure]:g} mV, but values.csv has {value_mv:g} mV")
-    return Run(figures)
+    if not run.error and not math.isclose(run.figures[figure], value_mv, rel_tol=1e-5, abs_tol=0.01):
+        return Run({}, f"{paths[0] / 'command.log'}: {figure} = {run.figures[figure]:g} mV, but values.csv has "
+                       f"{value_mv:g} mV")
+    return run
 
 
 def read_samples(folder, corner, code, tap, seeds):

@@ -373,7 +373,7 @@ def test_signoff_output_and_run_folders(tmp_path):
     (tmp_path / f"{CORNER}.log").write_text(case("signoff_output.txt"))
     found = calibrate.read_corner(tmp_path, CORNER)
     assert len(found) == 72
-    assert found[(CORNER, 4, 1, 0)] == calibrate.Run(calibrate.parse_log(case("weak.txt")))
+    assert found[(CORNER, 4, 1, 0)] == calibrate.Run(runs.parse_log(case("weak.txt")))
     assert found[(CORNER, 4, 1, 0)].figures["bl_end"] == 398.4
     assert found[(CORNER, 4, 1, 1)].error.startswith("run failed: the command of bench rcrt exited with 1: rcrt: "
                                                     "the sound CUT was not written")
@@ -421,7 +421,7 @@ def test_failed_run_that_left_figures(tmp_path):
 ])
 def test_bad_values(line, replacement, message):
     with pytest.raises(calibrate.CalibrationError, match=message):
-        calibrate.parse_log(case("weak.txt").replace(line, replacement))
+        runs.parse_log(case("weak.txt").replace(line, replacement))
 
 
 def test_missing_corner_folder(tmp_path):
