@@ -441,7 +441,8 @@ Review of the detection plan
 ----------------------------
 
 The detection part of the plan was revised after the one-shot landed: the pick goes by guards within a code, and
-t_stress is a swept design value. Its cases were reasoned from the plan's own figures, and no simulation was run for them.
+t_stress is a swept design value. Its cases were reasoned from the plan's own figures, and no simulation was
+run for them.
 
 .. list-table::
    :header-rows: 1
