@@ -93,9 +93,11 @@ signoff: netlists layout
 # CALIBRATION
 # The shmoo runs every ratio code at every one-shot tap, weak and nominal sound CUT, at every corner through signoff
 # sim, one corner after the other. It rewrites calibration/shmoo.csv and doc/shmoo.png, and keeps its runs in
-# build/shmoo. The calibration runs each candidate of that table with the 40 sound samples of sign-off and a fresh
-# draw at each chosen setting, and rewrites calibration/codes.toml, report.md and candidates.csv and doc/shmoo.png;
-# its runs stay in build/calibrate. The main job runs both once in a fresh build folder, as it does the search.
+# build/shmoo. The calibration runs the 40 sound and 40 weak samples of sign-off at every candidate of that table and
+# at the neighbouring taps its margins need. It then runs the form check, the weak samples in the full and in the
+# short form at each chosen setting and at its weak-side edge, and a fresh draw of both kinds at each chosen setting.
+# It rewrites calibration/codes.toml, report.md and candidates.csv and doc/shmoo.png, and its runs stay in
+# build/calibrate. The main job runs both once in a fresh build folder, as it does the search.
 shmoo: packages netlists layout
 	$(PYTHON) -m buds.calibrate --workers $(WORKERS) --samples 0
 

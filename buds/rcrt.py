@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -20,16 +21,26 @@ TIME_KEYS = ("write_ns", "settle_ns", "precharge_ns", "stress_ns", "read_ns")
 PRECHARGE_MIN_NS = 13.0
 
 # Keys that calibration records beside a corner's setting, which the bench checks but does not use. A figure of a
-# failed run is recorded as nan.
+# failed run is recorded as nan. Escapes and overkill are counted among the samples, margins in taps.
 RECORD_FIGURES = {"t_pulse_ps", "bl_level_mv", "blb_level_mv", "bl_end_mv", "blb_end_mv", "weak_flip_mv",
-                  "good_hold_mv", "worst_hold_mv"}
-RECORD_COUNTS = {"samples", "samples_failed", "worst_seed"}
-RECORD_GUARDS = {"guard_shorter", "guard_longer"}
-GUARDS = ("held", "missed", "none")
-RECORD_KEYS = RECORD_FIGURES | RECORD_COUNTS | RECORD_GUARDS
+                  "good_hold_mv"}
+RECORD_SAMPLES = {"escapes", "overkill"}
+RECORD_MARGINS = {"margin_weak", "margin_sound"}
+RECORD_COUNTS = {"samples"} | RECORD_SAMPLES | RECORD_MARGINS
+RECORD_KEYS = RECORD_FIGURES | RECORD_COUNTS
+# Keys of the calibration before the weak samples, whose guards the margins replace.
+RECORD_RETIRED = {"guard_shorter", "guard_longer", "samples_failed", "worst_hold_mv", "worst_seed"}
 
 FIGURES = ("weak_flip", "good_hold", "pre_stress", "bl_level", "blb_level", "bl_end", "blb_end", "ratio_upsets",
            "c_bitline_ff", "code", "tap", "t_pulse_ps")
+
+# FORMS
+# The full form writes the ratio code and the CUT, the short forms set them at the operating point. The weak short
+# form runs the code pass only, the sound short form the code and the inverse pass.
+FULL = "full"
+WEAK_SHORT = "weak short"
+SOUND_SHORT = "sound short"
+FORMS = (FULL, WEAK_SHORT, SOUND_SHORT)
 
 # SEQUENCE
 # Fixed steps of the sequence in ns. The ratio and CUT writes drive the bitlines through the bench's switches, and
@@ -41,6 +52,8 @@ RATIO_WRITE_NS = 2.0
 ZERO_WRITE_NS = 2.0
 GAP_NS = 1.0  # the RWLIN path of the ratio drivers takes about 0.4 ns to fall at tt
 HANDOFF_NS = 0.5
+HANDOVER_NS = 2.0  # PREB low in the hand-over that ends every form
+PREB_LEAD_NS = 0.3
 RELEASE_TO_TRIG_NS = 0.5
 TRIG_TO_STRESS_NS = 4.0
 SAMPLE_BEFORE_NS = 0.02
@@ -77,7 +90,10 @@ class Timeline:
             track.append((time + EDGE_NS, level))
 
     def pwl(self, net, vdd):
-        return " ".join(f"{time:.4f}n {vdd * level:g}" for time, level in self.points.get(net, [(0.0, 0.0)]))
+        """The pwl points of net; a level given as a parameter expression stays one, in units of VDD."""
+        def volts(level):
+            return f"{{vdd*{level}}}" if isinstance(level, str) else f"{vdd * level:g}"
+        return " ".join(f"{time:.4f}n {volts(level)}" for time, level in self.points.get(net, [(0.0, 0.0)]))
 
 
 # SETTINGS
@@ -134,6 +150,10 @@ def read_codes(path):
         source = f"{path}: corner {name}"
         if not isinstance(entry, dict):
             raise BenchError(f"{source} is no table")
+        retired = set(entry) & RECORD_RETIRED
+        if retired:
+            raise BenchError(f"{source}: {', '.join(sorted(retired))} belong to the calibration before the weak "
+                             f"samples; run make calibrate to write the file with escapes, overkill and margins")
         extra = set(entry) - {"code", "tap", "miss"} - RECORD_KEYS
         if extra:
             raise BenchError(f"{source}: unknown keys {', '.join(sorted(extra))}")
@@ -145,15 +165,22 @@ def read_codes(path):
         miss = entry.get("miss")
         if miss is not None and (not isinstance(miss, str) or not miss.strip()):
             raise BenchError(f"{source}: miss must be a reason in words")
-        for key in RECORD_FIGURES & set(entry):
+        for key in sorted(RECORD_FIGURES & set(entry)):
             if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float)):
                 raise BenchError(f"{source}: {key} = {entry[key]!r} is no number")
-        for key in RECORD_COUNTS & set(entry):
+        for key in sorted(RECORD_COUNTS & set(entry)):
             if _number(entry[key], key, source, whole=True) < 0:
                 raise BenchError(f"{source}: {key} = {entry[key]!r} is negative")
-        for key in RECORD_GUARDS & set(entry):
-            if entry[key] not in GUARDS:
-                raise BenchError(f"{source}: {key} = {entry[key]!r} is not one of {', '.join(GUARDS)}")
+        for key in sorted(RECORD_SAMPLES & set(entry)):
+            if "samples" not in entry:
+                raise BenchError(f"{source}: {key} without samples")
+            if entry[key] > entry["samples"]:
+                raise BenchError(f"{source}: {key} = {entry[key]!r} is more than the {entry['samples']} samples")
+        beside = {"margin_weak": tap - TAPS[0], "margin_sound": TAPS[-1] - tap}
+        for key in sorted(RECORD_MARGINS & set(entry)):
+            if entry[key] > beside[key]:
+                raise BenchError(f"{source}: {key} = {entry[key]!r} is more than the {beside[key]} taps on that "
+                                 f"side of tap {tap}")
         corners[name] = Setting(code, tap, times, miss)
     return times, corners
 
@@ -193,21 +220,18 @@ def ratio_zero(row, code, inverse):
     return (row < code) != bool(inverse)
 
 
-def timeline(setting, short):
-    """The stimulus of one pass. The full form writes the ratio code and the CUT (0 then 1), waits t_settle and
-    precharges; the short form starts from .ic states and only precharges."""
+def timeline(setting, form):
+    """The stimulus of one pass. The full form writes the ratio code and the CUT (0 then 1) and waits t_settle, in
+    which the precharge pair is checked on both bitlines from 0; the short forms start from their set states. Every
+    form then runs the same tail: the bitline probe, a short hand-over to the precharge pair, the pulse, the stress
+    and the read."""
     times = setting.times
     line = Timeline()
-    for net in ("enable", "data_bl", "data_blb"):
+    for net in ("enable", "data_bl", "data_blb", "preb"):
         line.set(net, 0.0, 1.0)
-    line.set("preb", 0.0, 1.0)
+    now = 0.0
 
-    # bitline capacitance, BL stepped to 0 with every wordline low
-    line.set("data_bl", PROBE_NS[0], 0.0)
-    line.marks["probe"] = PROBE_NS
-    now = PROBE_NS[1]
-
-    if not short:
+    if form == FULL:
         # ratio code, zeros then ones
         for zero in (True, False):
             line.set("data_bl", now, 0.0 if zero else 1.0)
@@ -232,20 +256,47 @@ def timeline(setting, short):
             line.set(CUT_WORDLINE, now, 0.0)
             now += GAP_NS
         line.marks["written"] = now
+
+        # Both bitlines are driven to 0 and handed to the precharge pair, which must charge them within
+        # precharge_ns, where they are checked. This is done at the start of the settle, because the open
+        # recharges Q while a low BL couples it down, and the CUT must reach the stress from the state of the
+        # short forms. The drivers then hold both bitlines at VDD.
+        if times["settle_ns"] < 2 * HANDOFF_NS + times["precharge_ns"]:
+            raise BenchError(f"settle_ns = {times['settle_ns']:g} is shorter than the precharge check")
+        line.set("data_bl", now, 0.0)
+        line.set("data_blb", now, 0.0)
+        line.set("preb", now + HANDOFF_NS, 0.0)
+        line.set("enable", now + HANDOFF_NS, 0.0)
+        precharged = now + HANDOFF_NS + times["precharge_ns"]
+        line.marks["precharged"] = precharged
+        for net in ("data_bl", "data_blb", "enable"):
+            line.set(net, precharged, 1.0)
+        line.set("preb", precharged + HANDOFF_NS, 1.0)
         now += times["settle_ns"]
 
-    # drivers hand over to the precharge pair
+    # Bitline capacitance, BL stepped to 0 with every wordline low; the inverse pass keeps BL at VDD. The step
+    # couples the weak CUT's Q down while the open recharges it, so every form probes at the same time before
+    # the stress.
+    probe = (now + PROBE_NS[0], now + PROBE_NS[1])
+    line.set("data_bl", probe[0], 0.0 if form == FULL else "inverse")
+    line.marks["probe"] = probe
+    now = probe[1]
+
+    # PREB falls while the drivers still hold the bitlines, which then supply the pair's turn-on charge.
     line.set("data_bl", now, 1.0)
-    line.set("data_blb", now, 1.0)
     now += HANDOFF_NS
-    line.set("preb", now, 0.0)
+    line.set("preb", now - PREB_LEAD_NS, 0.0)
     line.set("enable", now, 0.0)
-    now += times["precharge_ns"]
+    now += HANDOVER_NS - PREB_LEAD_NS
+    if form != FULL:
+        line.marks["precharged"] = now
     line.set("preb", now, 1.0)
     line.marks["release"] = now
 
-    # pulse, stress and read wait; TRIG has been low for the whole precharge, at least 13 ns against the 5 ns needed
+    # pulse, stress and read wait
     now += RELEASE_TO_TRIG_NS
+    # In the short forms TRIG rises about 4 ns after t = 0, under the one-shot's 5 ns low time, which is safe
+    # because the operating point has already settled the delay chain.
     line.set("trig", now, 1.0)
     line.marks["trig"] = now
     now += TRIG_TO_STRESS_NS
@@ -263,15 +314,18 @@ def node(cell, side):
     return f"v(xcolumn.{cell}_{side})"
 
 
-def measures(line, prefix, vdd):
-    """The measure lines of one pass; every name starts with prefix."""
+def measures(line, prefix, vdd, probe=True):
+    """The measure lines of one pass, with the bitline probe or without; every name starts with prefix."""
     marks = line.marks
     before = lambda mark: marks[mark] - SAMPLE_BEFORE_NS
-    lines = [f"meas tran {prefix}q_probe integ i(vdata_bl) from={marks['probe'][0] - 0.1:.4f}n to={marks['probe'][1]:.4f}n",
-             f"meas tran {prefix}pre_bl find v(bl) at={before('release'):.4f}n",
-             f"meas tran {prefix}pre_blb find v(blb) at={before('release'):.4f}n",
-             f"meas tran {prefix}t_pulse trig v(xcolumn.rwl0) val={vdd / 2:g} rise=1 td={marks['trig']:.4f}n "
-             f"targ v(xcolumn.rwl0) val={vdd / 2:g} fall=1 td={marks['trig']:.4f}n"]
+    lines = []
+    if probe:
+        lines.append(f"meas tran {prefix}q_probe integ i(vdata_bl) from={marks['probe'][0] - 0.1:.4f}n "
+                     f"to={marks['probe'][1]:.4f}n")
+    lines += [f"meas tran {prefix}pre_bl find v(bl) at={before('precharged'):.4f}n",
+              f"meas tran {prefix}pre_blb find v(blb) at={before('precharged'):.4f}n",
+              f"meas tran {prefix}t_pulse trig v(xcolumn.rwl0) val={vdd / 2:g} rise=1 td={marks['trig']:.4f}n "
+              f"targ v(xcolumn.rwl0) val={vdd / 2:g} fall=1 td={marks['trig']:.4f}n"]
     for name, mark in (("pulse", "stress"), ("end", "end")):
         for side in ("q", "qb"):
             lines.append(f"meas tran {prefix}{name}_cut_{side} find {node(CUT, side)} at={before(mark):.4f}n")
@@ -293,17 +347,28 @@ def measures(line, prefix, vdd):
     return lines
 
 
-def ic_lines(setting):
-    """States of the short form, in terms of the parameter inverse (0 or 1), so that alterparam and reset turn the
-    code pass into the inverse pass: every ratio cell and the CUT hold the opposite data."""
+def ic_lines(setting, form):
+    """States of the short forms, in terms of the parameter inverse (0 or 1), so that alterparam and reset turn the
+    code pass into the inverse pass: every ratio cell and the CUT hold the opposite data. The weak CUT's QB is
+    held low, and its Q only guided high by .nodeset, so that its operating point holds the leakage drop across
+    the open. With .nodeset alone the operating point of some samples (ss_cold sample 10023) falls back on gmin
+    stepping and settles with Q low."""
     high, low = "{vdd*(1-inverse)}", "{vdd*inverse}"
     states = ["v(bl)={vdd}", "v(blb)={vdd}"]
     for row in range(blocks.ROWS):
         zero = ratio_zero(row, setting.code, False)
         states += [f"v(xcolumn.xratio_xrow{row}_q)={low if zero else high}",
                    f"v(xcolumn.xratio_xrow{row}_qb)={high if zero else low}"]
-    states += [f"v(xcolumn.{CUT}_q)={high}", f"v(xcolumn.{CUT}_qb)={low}"]
-    return [".ic " + " ".join(states)]
+    cut = [f"v(xcolumn.{CUT}_q)={high}", f"v(xcolumn.{CUT}_qb)={low}"]
+    if form == WEAK_SHORT:
+        return [".ic " + " ".join(states + cut[1:]), ".nodeset " + cut[0]]
+    return [".ic " + " ".join(states + cut)]
+
+
+def save_line(lines):
+    """A save of exactly the vectors that the measure lines read, so that ngspice keeps no other."""
+    vectors = dict.fromkeys(re.findall(r"\b[vi]\([^()]*\)", " ".join(lines)))
+    return "save " + " ".join(vectors)
 
 
 def column_states():
@@ -316,14 +381,16 @@ def column_states():
     return [".ic " + " ".join(states)]
 
 
-def deck(setting, header, column, load_lines, vdd, short):
-    """The ngspice deck of one run: the full form with one pass, or the short form with the code pass and, after
-    alterparam and reset, the inverse pass."""
-    line = timeline(setting, short)
+def deck(setting, header, column, load_lines, vdd, form):
+    """The ngspice deck of one run: the full form or the weak short form with one pass, or the sound short form
+    with the code pass and, after alterparam and reset, the inverse pass."""
+    if form not in FORMS:
+        raise BenchError(f"form {form!r} is not one of {', '.join(FORMS)}")
+    line = timeline(setting, form)
     levels = {0: "0", 1: f"{vdd:g}"}
     wordlines = " ".join(f"wl{row}" for row in range(blocks.ROWS))
     ratio = " ".join(f"rwlin{row}" for row in range(blocks.ROWS))
-    lines = [f"* rcrt {'short' if short else 'full'} form, code {setting.code}, tap {setting.tap}",
+    lines = [f"* rcrt {form} form, code {setting.code}, tap {setting.tap}",
              f".include {header}", f".include {column}", ".param inverse=0",
              f"xcolumn bl blb {wordlines} {ratio} trig t0 t1 preb vdd vss rcrt_column",
              f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0",
@@ -340,15 +407,20 @@ def deck(setting, header, column, load_lines, vdd, short):
                   f"rdrive_{net} data_{net} drive_{net} {R_DRIVE}",
                   f"sdrive_{net} drive_{net} {net} enable 0 bench_switch"]
     lines += column_states()
-    if short:
-        lines += ic_lines(setting)
+    if form != FULL:
+        lines += ic_lines(setting, form)
 
     # The step is capped, and the charge tolerance lowered so that the truncation error shortens it at the edges,
-    # as in benches/pulse.sp.
-    lines += [".option chgtol=1e-17 trtol=1 reltol=1e-4", ".control", STEP.format(stop=line.marks["end"]),
-              *measures(line, "p0_", vdd)]
-    if short:
-        lines += ["alterparam inverse=1", "reset", STEP.format(stop=line.marks["end"]), *measures(line, "p1_", vdd)]
+    # as in benches/pulse.sp. KLU takes 11 to 15% off the CPU seconds against Sparse 1.3 with the same tolerances,
+    # and moved no bitline figure by more than 0.12 mV over 249 decks (doc/detection.md).
+    passes = [measures(line, "p0_", vdd)]
+    if form == SOUND_SHORT:
+        passes.append(measures(line, "p1_", vdd, probe=False))
+    lines += [".option chgtol=1e-17 trtol=1 reltol=1e-4 klu", ".control"]
+    for inverse, measured in enumerate(passes):
+        if inverse:
+            lines += ["alterparam inverse=1", "reset"]
+        lines += [save_line(measured), STEP.format(stop=line.marks["end"]), *measured]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", line
 
@@ -444,13 +516,25 @@ def _figures(values, setting, sound, vdd):
 
 
 # COMMAND
+# Variables that signoff sets for a command bench (a bench that printed them under signoff sim found these) and the
+# corner parameters. Any other SIGNOFF_ variable is a mistyped parameter, which the bench would otherwise ignore.
+SIGNOFF_SET = ("CORNER", "PROCESS", "VDD", "TEMP", "RES", "CAP", "HBT", "SEED", "DIR", "HEADER", "NETLIST", "R_OPEN",
+               "ROWS")
+PARAMETERS = ("code", "tap", "sound", "full", *TIME_KEYS)
+
+
 def environment(variables=os.environ):
-    """(corner, vdd, seed, r_open, rows, overrides, sound) from signoff's variables."""
+    """(corner, vdd, seed, r_open, rows, overrides, sound, form) from signoff's variables."""
     needed = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_R_OPEN",
               "SIGNOFF_ROWS")
     missing = [name for name in needed if not variables.get(name)]
     if missing:
         raise BenchError(f"{', '.join(missing)} not set; the bench runs under signoff")
+    known = {f"SIGNOFF_{name}" for name in SIGNOFF_SET} | {f"SIGNOFF_{key.upper()}" for key in PARAMETERS}
+    unknown = sorted(name for name in variables if name.startswith("SIGNOFF_") and name not in known)
+    if unknown:
+        raise BenchError(f"{', '.join(unknown)}: no such parameter of the bench, which takes "
+                         f"{', '.join(PARAMETERS)}")
     numbers = {}
     for name in ("SIGNOFF_VDD", "SIGNOFF_R_OPEN", "SIGNOFF_ROWS"):
         try:
@@ -461,7 +545,7 @@ def environment(variables=os.environ):
             raise BenchError(f"{name} = '{variables[name]}' must be positive")
     seed = variables.get("SIGNOFF_SEED", "")
     overrides = {}
-    for key in ("code", "tap", "sound", *TIME_KEYS):
+    for key in PARAMETERS:
         text = variables.get(f"SIGNOFF_{key.upper()}")
         if text is None or text == "":
             continue
@@ -475,16 +559,28 @@ def environment(variables=os.environ):
         sound = bool(seed)
     elif sound not in (0.0, 1.0):
         raise BenchError(f"sound = {sound:g} must be 0 (weak CUT) or 1 (sound CUT)")
+    # The form follows the seed and the parameters, never the header, which sets .option seed in nominal runs too.
+    full = overrides.pop("full", None)
+    if full is not None and full not in (0.0, 1.0):
+        raise BenchError(f"full = {full:g} must be 0 (short form) or 1 (full form)")
+    if sound and full is not None:
+        raise BenchError("full applies to the weak CUT only; the sound CUT runs the short form")
+    if sound:
+        form = SOUND_SHORT
+    elif full is None:
+        form = WEAK_SHORT if seed else FULL
+    else:
+        form = FULL if full else WEAK_SHORT
     rows = numbers["SIGNOFF_ROWS"]
     if rows != int(rows):
         raise BenchError(f"SIGNOFF_ROWS = {rows:g} is no whole number")
     return (variables["SIGNOFF_CORNER"], numbers["SIGNOFF_VDD"], seed, numbers["SIGNOFF_R_OPEN"], int(rows),
-            overrides, bool(sound))
+            overrides, bool(sound), form)
 
 
-def prepare(setting, header, netlist, folder, vdd, rows, r_open, weak, short, side="q"):
+def prepare(setting, header, netlist, folder, vdd, rows, r_open, weak, form, side="q"):
     """The deck of one run on the column of netlist (text), written into folder as column.spice: the open in the
-    CUT's side pull-up when weak, the missing rows' load, and the full form or the short form with both passes."""
+    CUT's side pull-up when weak, the missing rows' load, and the sequence of the form."""
     load = defects.bitline_load(netlist, rows)
     if weak:
         netlist = defects.insert_open(netlist, cut=CUT, side=side, value=f"{r_open:g}")
@@ -492,28 +588,27 @@ def prepare(setting, header, netlist, folder, vdd, rows, r_open, weak, short, si
     folder.mkdir(parents=True, exist_ok=True)
     column = folder / "column.spice"
     column.write_text(netlist)
-    body, _ = deck(setting, Path(header).resolve(), column.resolve(), load.lines, vdd, short)
+    body, _ = deck(setting, Path(header).resolve(), column.resolve(), load.lines, vdd, form)
     return body
 
 
-def simulate(setting, header, netlist, folder, vdd, rows, r_open, weak, short, side="q", timeout_s=1800):
+def simulate(setting, header, netlist, folder, vdd, rows, r_open, weak, form, side="q", timeout_s=1800):
     """Values of one ngspice run of the deck that prepare writes, in folder/ngspice."""
-    body = prepare(setting, header, netlist, folder, vdd, rows, r_open, weak, short, side)
-    return ngspice.run(f"rcrt {'weak' if weak else 'sound'} code {setting.code} tap {setting.tap}", body,
+    body = prepare(setting, header, netlist, folder, vdd, rows, r_open, weak, form, side)
+    return ngspice.run(f"rcrt {'weak' if weak else 'sound'} {form} form code {setting.code} tap {setting.tap}", body,
                        Path(folder) / "ngspice", timeout_s=timeout_s)
 
 
 def run(variables=os.environ):
     """The setting, figures and ngspice result of one run. BUDS_CODES may name another codes file, which the shmoo
     uses to run with its own design times."""
-    corner, vdd, seed, r_open, rows, overrides, sound = environment(variables)
+    corner, vdd, seed, r_open, rows, overrides, sound, form = environment(variables)
     chosen = setting(corner, Path(variables.get("BUDS_CODES") or CODES_FILE), overrides)
     netlist = Path(variables["SIGNOFF_NETLIST"])
     if not netlist.is_file():
         raise BenchError(f"{netlist}: no netlist")
-    # the weak CUT always runs the full sequence, because whether it can be written is part of the result
     result = simulate(chosen, variables["SIGNOFF_HEADER"], netlist.read_text(), variables["SIGNOFF_DIR"], vdd, rows,
-                      r_open, weak=not sound, short=sound)
+                      r_open, weak=not sound, form=form)
     return chosen, figures(result.values, chosen, sound, vdd) | {"sound": int(sound)}, result
 
 

@@ -129,13 +129,6 @@ def read_run(key, reported, folders):
     return read_folder(folders.get(key, []), *key[1:])
 
 
-def weak_outcome(figures):
-    """flip, no flip or undecided at the bars, or caught where the write left the weak CUT under the bar."""
-    if figures["pre_stress"] < rcrt.BAR_MV:
-        return "caught"
-    return {"pass": "flip", "fail": "no flip", "undecided": "undecided"}[rcrt.outcome(figures["weak_flip"])]
-
-
 def table_columns():
     """The columns of the shmoo table that calibrate writes: a run's code, tap and sound are in its key."""
     figures = [name for name in FIGURES if name not in ("code", "tap", "sound")]
@@ -203,60 +196,39 @@ def read_table(path, names):
 
 # SAMPLES
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-SAMPLE_ROW = "good_held"
-WEAK_ROW = "weak_detected"
+SOUND_ROW = "good_held"
+WEAK_ROW = "weak_detected_mc"
+NOMINAL_ROW = "weak_detected"
 SEED_BLOCK = 10000  # signoff sim --seed S draws samples S * 10000 + 1 onwards
-_SAMPLE_FOLDER = re.compile(r"^(?P<corner>.+?)_code_(?P<code>[0-9.]+)(?:_r_open_(?P<r_open>[^_]+))?"
-                            r"_tap_(?P<tap>[0-9.]+)(?:_sample_(?P<sample>[0-9]+))?$")
+
+
+@dataclass(frozen=True)
+class Value:
+    """One line of signoff sim's values.csv, its 'where' as printed and parsed."""
+    row: str
+    where: str
+    corner: str
+    parameters: dict
+    sample: int | None
+    value: float
+    unit: str
+
+    @property
+    def folder(self):
+        """The name of the run's folder, which signoff sim makes from the 'where'."""
+        return self.where.replace(" ", "_").replace("=", "_")
 
 
 @dataclass(frozen=True)
 class Samples:
-    """The mismatch run of one setting: the sound samples by seed and the nominal weak run of the same signoff sim."""
+    """The mismatch runs of one signoff sim of a setting: the sound and the weak samples by seed, and the nominal
+    weak run. A run of weak samples alone (either form of the form check) has no sound samples."""
     code: int
     tap: int
     seeds: tuple
-    runs: dict
-    weak: Run
-
-    def failed(self, seed):
-        """Why a sample fails, or None where it holds with no ratio cell upset."""
-        run = self.runs[seed]
-        if run.error:
-            return run.error
-        verdict = rcrt.outcome(run.figures["good_hold"])
-        if verdict != "pass":
-            return f"{'flipped' if verdict == 'fail' else 'undecided'} ({run.figures['good_hold']:.0f} mV)"
-        if run.figures["ratio_upsets"]:
-            return f"{run.figures['ratio_upsets']} ratio cells upset"
-        return None
-
-    @property
-    def failing(self):
-        return {seed: reason for seed in self.seeds if (reason := self.failed(seed))}
-
-    @property
-    def errors(self):
-        return [seed for seed in self.seeds if self.runs[seed].error]
-
-    @property
-    def weak_flips(self):
-        return not self.weak.error and weak_outcome(self.weak.figures) == "flip"
-
-    @property
-    def holds(self):
-        """Every sample holds with no upset; the weak CUT's own result is not part of it."""
-        return not self.failing
-
-    @property
-    def worst(self):
-        """(seed, hold in mV) of the lowest sound hold of the samples that gave figures, the lower seed among equals,
-        or None where none did."""
-        held = [(run.figures["good_hold"], seed) for seed, run in self.runs.items() if not run.error]
-        if not held:
-            return None
-        hold, seed = min(held)
-        return seed, hold
+    sound: dict
+    weak: dict
+    nominal: Run
 
 
 def expected_seeds(count, seed=None):
@@ -284,7 +256,7 @@ def _where(text):
 
 
 def read_values(path):
-    """The rows of signoff sim's values.csv as (row, where, value, unit) with where parsed, every line checked."""
+    """The Values of signoff sim's values.csv, every line checked."""
     path = Path(path)
     if not path.is_file():
         raise CalibrationError(f"{path}: no values file")
@@ -298,7 +270,7 @@ def read_values(path):
         row, where, text, unit, netlist = fields
         try:
             value = float(text)
-            where = _where(where)
+            corner, parameters, sample = _where(where)
         except ValueError as error:
             raise CalibrationError(f"{path}: line {number}: {error}") from None
         except CalibrationError as error:
@@ -310,67 +282,78 @@ def read_values(path):
         if netlist != "layout":
             raise CalibrationError(f"{path}: line {number}: {row} was simulated on the {netlist or 'unnamed'} "
                                    f"netlist, not the extracted layout")
-        rows.append((row, where, value, unit))
+        rows.append(Value(row, where, corner, parameters, sample, value, unit))
     return rows
 
 
-def _sample_folders(runs):
-    found = {}
-    if runs.is_dir():
-        for path in sorted(runs.iterdir()):
-            match = _SAMPLE_FOLDER.match(path.name)
-            if path.is_dir() and match:
-                sample = int(match["sample"]) if match["sample"] else None
-                found.setdefault(sample, []).append(path)
-    return found
-
-
-def _sample_run(paths, sample, code, tap, value_mv):
-    """The Run of a sample (or of the weak run, sample None) from its command.log, checked against values.csv."""
-    sound = int(sample is not None)
-    run = read_folder(paths, code, tap, sound)
+def _sample_run(folder, value, code, tap, sound):
+    """The Run of a value's run folder, its command.log checked against the value in values.csv."""
+    path = folder / value.folder
+    run = read_folder([path] if path.is_dir() else [], code, tap, sound)
     figure = "good_hold" if sound else "weak_flip"
-    if not run.error and not math.isclose(run.figures[figure], value_mv, rel_tol=1e-5, abs_tol=0.01):
-        return Run({}, f"{paths[0] / 'command.log'}: {figure} = {run.figures[figure]:g} mV, but values.csv has "
-                       f"{value_mv:g} mV")
+    if not run.error and not math.isclose(run.figures[figure], value.value, rel_tol=1e-5, abs_tol=0.01):
+        return Run({}, f"{path / 'command.log'}: {figure} = {run.figures[figure]:g} mV, but values.csv has "
+                       f"{value.value:g} mV")
     return run
 
 
-def read_samples(folder, corner, code, tap, seeds):
-    """The Samples of one signoff sim output folder. A values file that can't be read, holds another setting or
-    draws other seeds raises CalibrationError; a sample without a value or a readable log is an error run."""
+def _check_value(value, corner, expected, source):
+    """A value of another setting raises CalibrationError, as does one with a parameter that the call did not give
+    (sound aside, which the weak_detected_mc row sets itself) or a figure row in another unit than mV."""
+    other = {name: wanted for name, wanted in expected.items() if value.parameters.get(name) != wanted}
+    unexpected = set(value.parameters) - set(expected) - {"sound"}
+    if value.corner != corner or other or unexpected:
+        raise CalibrationError(f"{source}: values of {value.where} in a run of {corner} "
+                               + " ".join(f"{name}={wanted:g}" for name, wanted in expected.items()))
+    if value.row in (SOUND_ROW, WEAK_ROW, NOMINAL_ROW) and value.unit != "mV":
+        raise CalibrationError(f"{source}: {value.row} in {value.unit}, not mV")
+
+
+def read_samples(folder, corner, code, tap, seeds, at=None):
+    """The Samples of one signoff sim output folder. at holds the parameters given beside code and tap, which every
+    value must carry; with sound = 0 among them every run is a weak CUT, and the good_held values repeat the weak
+    samples. A values file that can't be read, holds another setting, repeats a sample or draws other seeds raises
+    CalibrationError; a sample without a value or a readable log that agrees with it is an error run."""
     folder = Path(folder)
     if not seeds:
         raise CalibrationError(f"{folder}: no samples expected")
+    expected = {"code": float(code), "tap": float(tap), **{name: float(value) for name, value in (at or {}).items()}}
+    weak_only = expected.get("sound") == 0
     values = read_values(folder / "spec" / "values.csv")
-    held, weak = {}, []
-    for row, (where_corner, parameters, sample), value, unit in values:
-        if where_corner != corner or parameters.get("code") != code or parameters.get("tap") != tap:
-            raise CalibrationError(f"{folder}: values of {where_corner} {parameters} in a run of {corner} code "
-                                   f"{code} tap {tap}")
-        if row == SAMPLE_ROW:
-            if unit != "mV":
-                raise CalibrationError(f"{folder}: {row} in {unit}, not mV")
-            if sample is None or sample in held:
-                raise CalibrationError(f"{folder}: {row} {'without a sample' if sample is None else 'twice'} "
-                                       f"at sample {sample}")
-            held[sample] = value
-        elif row == WEAK_ROW and sample is None:
-            weak.append(value)
+    found = {SOUND_ROW: {}, WEAK_ROW: {}}
+    nominal = []
+    for value in values:
+        _check_value(value, corner, expected, folder)
+        if value.row in found:
+            sound = value.parameters.get("sound", 1.0 if value.row == SOUND_ROW else None)
+            if value.row == WEAK_ROW and sound != 0:
+                raise CalibrationError(f"{folder}: {value.row} of a sound CUT at {value.where}")
+            if value.row == SOUND_ROW and sound != 1 and not weak_only:
+                raise CalibrationError(f"{folder}: {value.row} of a weak CUT at {value.where}")
+            if value.sample is None:
+                raise CalibrationError(f"{folder}: {value.row} without a sample at {value.where}")
+            if value.sample in found[value.row]:
+                raise CalibrationError(f"{folder}: {value.row} twice at sample {value.sample}")
+            found[value.row][value.sample] = value
+        elif value.row == NOMINAL_ROW and value.sample is None:
+            nominal.append(value)
+    if weak_only:
+        found[SOUND_ROW] = {}
 
-    foreign = sorted(set(held) - set(seeds))
-    if foreign:
-        raise CalibrationError(f"{folder}: samples {', '.join(map(str, foreign[:5]))} are not among the seeds "
-                               f"expected, {seeds[0]} to {seeds[-1]}")
-    folders = _sample_folders(folder / "spec" / BENCH)
-    runs = {}
-    for seed in seeds:
-        if seed not in held:
-            runs[seed] = Run({}, f"no {SAMPLE_ROW} value for sample {seed} in values.csv")
-        else:
-            runs[seed] = _sample_run(folders.get(seed, []), seed, code, tap, held[seed])
-    if len(weak) != 1:
-        weak_run = Run({}, f"{len(weak)} {WEAK_ROW} values for the weak CUT in values.csv")
+    for row, kind in ((SOUND_ROW, "sound"), (WEAK_ROW, "weak")):
+        foreign = sorted(set(found[row]) - set(seeds))
+        if foreign:
+            raise CalibrationError(f"{folder}: {kind} samples {', '.join(map(str, foreign[:5]))} are not among the "
+                                   f"seeds expected, {seeds[0]} to {seeds[-1]}")
+    runs = folder / "spec" / BENCH
+
+    def read_kind(row, sound):
+        return {seed: _sample_run(runs, found[row][seed], code, tap, sound) if seed in found[row]
+                else Run({}, f"no {row} value for sample {seed} in values.csv") for seed in seeds}
+
+    if len(nominal) != 1:
+        nominal_run = Run({}, f"{len(nominal)} {NOMINAL_ROW} values for the nominal weak CUT in values.csv")
     else:
-        weak_run = _sample_run(folders.get(None, []), None, code, tap, weak[0])
-    return Samples(code, tap, tuple(seeds), runs, weak_run)
+        nominal_run = _sample_run(runs, nominal[0], code, tap, 0)
+    return Samples(code, tap, tuple(seeds), {} if weak_only else read_kind(SOUND_ROW, 1), read_kind(WEAK_ROW, 0),
+                   nominal_run)

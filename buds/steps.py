@@ -1,6 +1,7 @@
 import argparse
 import fnmatch
 import math
+import os
 import re
 import sys
 from dataclasses import dataclass
@@ -145,22 +146,22 @@ def ladder_decks(corner):
 
 
 def rcrt_decks(corner):
-    """The rcrt bench at the corner's setting in calibration/codes.toml: the weak cell's full sequence and the sound
-    cell's short form with both passes, on the extracted column."""
+    """The rcrt bench at the corner's setting in calibration/codes.toml (or the file that BUDS_CODES names, as for
+    the bench): the weak cell's full form and short form and the sound cell's short form with both passes, on the
+    extracted column."""
     cells = EXTRACTED / "rcrt_column.spice"
     if not cells.is_file():
         raise StepError(f"no {cells}; run make extract first")
-    chosen = rcrt.setting(corner.name)
+    chosen = rcrt.setting(corner.name, Path(os.environ.get("BUDS_CODES") or rcrt.CODES_FILE))
     header = FOLDER / "rcrt_inputs" / "header.spice"
     header.parent.mkdir(parents=True, exist_ok=True)
     header.write_text("\n".join(corners.model_lines(corner)) + "\n")
     decks = {}
-    for kind in ("weak", "sound"):
-        deck = rcrt.prepare(chosen, header, cells.read_text(), FOLDER / "rcrt_inputs" / kind, corner.vdd,
-                            int(corner.params["rows"]), corner.params["r_open"], weak=kind == "weak",
-                            short=kind == "sound")
-        decks[kind] = (deck, lambda result, sound=kind == "sound": rcrt.figures(result.values, chosen, sound,
-                                                                                 corner.vdd))
+    for name, form in (("weak_full", rcrt.FULL), ("weak_short", rcrt.WEAK_SHORT), ("sound", rcrt.SOUND_SHORT)):
+        sound = form == rcrt.SOUND_SHORT
+        deck = rcrt.prepare(chosen, header, cells.read_text(), FOLDER / "rcrt_inputs" / name, corner.vdd,
+                            int(corner.params["rows"]), corner.params["r_open"], weak=not sound, form=form)
+        decks[name] = (deck, lambda result, sound=sound: rcrt.figures(result.values, chosen, sound, corner.vdd))
     return decks
 
 

@@ -1,341 +1,16 @@
-import math
+import shutil
 
 import pytest
 
 import sample_runs
-from buds import calibrate, rcrt, runs, sizing
+from buds import calibrate, pick, rcrt, report, runs, sizing
+from sample_runs import CORNER, every_tap, table
 
 CASES = sizing.ROOT / "tests" / "cases" / "calibrate"
-CORNER = "tt"
 
 
 def case(name):
     return (CASES / name).read_text()
-
-
-# SYNTHETIC SHMOO
-# Every setting's weak CUT fails to flip and its sound CUT holds, unless the test says otherwise.
-
-def figures(code, tap, sound, weak_flip=-900.0, good_hold=900.0, pre_stress=1100.0, upsets=0):
-    return {"weak_flip": weak_flip, "good_hold": good_hold, "pre_stress": pre_stress,
-            "bl_level": 1000.0 - 100 * code - 20 * tap, "blb_level": 200.0 + 100 * code - 20 * tap,
-            "bl_end": 1010.0 - 100 * code - 20 * tap, "blb_end": 210.0 + 100 * code - 20 * tap, "ratio_upsets": upsets,
-            "c_bitline_ff": 118.0, "code": code, "tap": tap, "t_pulse_ps": 480.0 + 30 * tap, "sound": sound,
-            "cpu_s": 20.0}
-
-
-def table(flips=(), holds=None, weak=None, sound=None, pre=None, upsets=None, errors=(), corner=CORNER):
-    """flips: settings where the weak CUT flips (900 mV); weak, sound, pre: {setting: mV} of weak_flip, good_hold
-    and pre_stress; holds: {setting: mV} of good_hold; upsets: {(code, tap, sound): count}; errors: (code, tap,
-    sound) of runs that failed."""
-    weak = {**{setting: 900.0 for setting in flips}, **(weak or {})}
-    sound = {**(holds or {}), **(sound or {})}
-    found = {}
-    for code in calibrate.CODES:
-        for tap in calibrate.TAPS:
-            for cut in calibrate.SOUND:
-                if (code, tap, cut) in errors:
-                    found[(corner, code, tap, cut)] = calibrate.Run({}, "run failed: rcrt: ngspice stopped")
-                    continue
-                found[(corner, code, tap, cut)] = calibrate.Run(figures(
-                    code, tap, cut, weak_flip=weak.get((code, tap), -900.0), good_hold=sound.get((code, tap), 900.0),
-                    pre_stress=(pre or {}).get((code, tap), 1100.0), upsets=(upsets or {}).get((code, tap, cut), 0)))
-    return found
-
-
-def reversed_table(found):
-    return dict(reversed(list(found.items())))
-
-
-def every_tap(*codes):
-    return [(code, tap) for code in codes for tap in calibrate.TAPS]
-
-
-# PICK
-
-def test_candidate_only_at_tap_0():
-    found = table(flips=every_tap(3), holds={(3, 1): -900.0, (3, 2): -900.0, (3, 3): -900.0})
-    choice = calibrate.pick(CORNER, found)
-    assert choice.setting == (3, 0)
-    assert (choice.guard_shorter, choice.guard_longer) == ("none", "missed")
-    assert choice.miss is None
-
-
-def test_candidate_only_at_tap_3():
-    choice = calibrate.pick(CORNER, table(flips=[(5, 3)]))
-    assert choice.setting == (5, 3)
-    assert (choice.guard_shorter, choice.guard_longer) == ("missed", "none")
-    assert choice.miss is None
-
-
-def test_both_guards_before_one():
-    # code 3 tap 2 loses its longer guard to a sound fail at tap 3, so code 6 wins over the lower code
-    found = table(flips=every_tap(3, 6)[1:4] + every_tap(6)[1:], holds={(3, 3): -900.0})
-    choice = calibrate.pick(CORNER, found)
-    assert choice.setting == (6, 2)
-    assert (choice.guard_shorter, choice.guard_longer) == ("held", "held")
-
-
-def test_equal_guards_take_the_lower_code():
-    choice = calibrate.pick(CORNER, table(flips=every_tap(6)[1:] + every_tap(3)[1:]))
-    assert choice.setting == (3, 2)
-
-
-@pytest.mark.parametrize("flips, holds, expected", [
-    (every_tap(3)[1:] + every_tap(6)[1:], {(3, 3): -900.0}, (6, 2)),
-    (every_tap(3)[1:] + every_tap(6)[1:], {(6, 3): -900.0}, (3, 2)),
-    (every_tap(2)[2:] + every_tap(7)[1:], {}, (7, 2)),
-])
-def test_same_pick_in_both_orders(flips, holds, expected):
-    found = table(flips=flips, holds=holds)
-    forward = calibrate.pick(CORNER, found)
-    backward = calibrate.pick(CORNER, reversed_table(found))
-    assert forward.setting == backward.setting == expected
-    assert forward == backward
-
-
-def test_no_candidate_gives_the_nearest_setting():
-    found = table(weak={(2, 2): 300.0, (6, 1): 450.0, (7, 3): 480.0}, upsets={(7, 3, 1): 1})
-    choice = calibrate.pick(CORNER, found)
-    assert choice.setting == (6, 1)
-    assert choice.miss.startswith("no candidate; nearest code 6 tap 1: weak CUT undecided (weak_flip 450 mV)")
-    assert "BL 380 mV and BLB 780 mV after the pulse, BL 390 mV and BLB 790 mV at the end of the stress" in choice.miss
-    assert calibrate.miss_list([choice])[1].startswith("- tt (code 6, tap 1): no candidate")
-
-
-def test_nearest_setting_in_both_orders():
-    found = table(weak={(2, 2): 450.0, (6, 1): 450.0})
-    assert calibrate.pick(CORNER, found).setting == calibrate.pick(CORNER, reversed_table(found)).setting == (2, 2)
-
-
-def test_nearest_setting_puts_upsets_and_errors_last():
-    found = table(weak={(6, 1): -200.0, (5, 1): 450.0, (4, 1): 480.0}, upsets={(5, 1, 0): 2},
-                  errors={(4, 1, 1)})
-    choice = calibrate.pick(CORNER, found)
-    assert choice.setting == (6, 1)
-    assert "weak CUT undecided (weak_flip -200 mV)" in choice.miss
-
-
-def test_weak_flip_lost_at_a_longer_tap_is_a_miss():
-    found = table(flips=[(4, 1), (4, 3)])
-    choice = calibrate.pick(CORNER, found)
-    assert choice.setting == (4, 1)
-    assert choice.miss.startswith("not monotone in the tap at code 4: weak CUT no flip, flip, no flip, flip")
-
-
-def test_sound_hold_regained_at_a_longer_tap_is_a_miss():
-    found = table(flips=every_tap(4)[1:], holds={(4, 2): -900.0})
-    choice = calibrate.pick(CORNER, found)
-    assert choice.setting == (4, 3)
-    assert (choice.guard_shorter, choice.guard_longer) == ("held", "none")
-    assert "sound CUT hold, hold, fail, hold" in choice.miss
-
-
-def test_upset_removes_a_setting():
-    flips = every_tap(4)[1:]
-    assert calibrate.pick(CORNER, table(flips=flips)).setting == (4, 2)
-    for cut in calibrate.SOUND:
-        choice = calibrate.pick(CORNER, table(flips=flips, upsets={(4, 2, cut): 1}))
-        assert choice.setting == (4, 3)
-        assert (choice.guard_shorter, choice.guard_longer) == ("held", "none")
-        assert choice.miss is None
-
-
-def test_upset_at_the_longer_tap_misses_the_guard():
-    assert calibrate.pick(CORNER, table(flips=every_tap(4)[1:3])).setting == (4, 2)
-    found = table(flips=every_tap(4)[1:3], upsets={(4, 3, 0): 1})
-    assert calibrate.guards(calibrate.outcomes(CORNER, found), 4, 2) == ("held", "missed")
-    assert calibrate.pick(CORNER, found).setting == (4, 1)
-
-
-def test_undecided_weak_and_sound_are_neither():
-    found = table(flips=every_tap(4)[2:], weak={(4, 1): 300.0}, sound={(4, 3): -499.0})
-    outcomes = calibrate.outcomes(CORNER, found)
-    assert outcomes[(4, 1)].weak == "undecided"
-    assert outcomes[(4, 3)].sound == "undecided"
-    assert not outcomes[(4, 1)].candidate and not outcomes[(4, 3)].candidate
-    choice = calibrate.pick(CORNER, found)
-    assert choice.setting == (4, 2)
-    assert (choice.guard_shorter, choice.guard_longer) == ("missed", "missed")
-
-
-def test_flip_and_hold_at_the_bars():
-    found = table(weak={(4, 2): 500.0}, sound={(4, 2): 500.0})
-    assert calibrate.outcomes(CORNER, found)[(4, 2)].candidate
-    found = table(weak={(4, 2): 499.9})
-    assert calibrate.outcomes(CORNER, found)[(4, 2)].weak == "undecided"
-
-
-def test_weak_cut_caught_by_the_write():
-    found = table(flips=[(4, 2)], pre={(4, 2): 300.0})
-    assert calibrate.outcomes(CORNER, found)[(4, 2)].weak == "caught"
-    choice = calibrate.pick(CORNER, found)
-    assert choice.setting == (4, 2)
-    assert "weak CUT caught by the write (pre_stress 300 mV)" in choice.miss
-
-
-def test_error_run_is_never_a_pass():
-    found = table(flips=every_tap(4)[1:], errors={(4, 2, 1)})
-    outcome = calibrate.outcomes(CORNER, found)[(4, 2)]
-    assert outcome.sound == "error" and not outcome.candidate
-    choice = calibrate.pick(CORNER, found)
-    assert choice.setting == (4, 3)
-    assert choice.guard_shorter == "held"
-    found = table(flips=every_tap(4)[1:3], errors={(4, 3, 0)})
-    assert calibrate.guards(calibrate.outcomes(CORNER, found), 4, 2) == ("held", "missed")
-
-
-def test_error_shown_in_the_table():
-    found = table(errors={(code, tap, 1) for code in calibrate.CODES for tap in calibrate.TAPS})
-    choice = calibrate.pick(CORNER, found)
-    assert choice.setting == (0, 0)
-    assert "sound run error" in choice.miss
-    row = calibrate.settings_table([choice])[2]
-    assert row.endswith("| none | missed | -900 | error | - | - | - | miss |")
-
-
-# PICK WITH SAMPLES
-# Every sample holds by 1000 mV with no upset, and the weak CUT flips in the sample run, unless the test says
-# otherwise.
-
-def sampled(code, tap, holds=None, upsets=None, errors=(), weak=900.0, count=4):
-    runs_by_seed = {}
-    for seed in runs.expected_seeds(count):
-        if seed in errors:
-            runs_by_seed[seed] = calibrate.Run({}, "no good_held value for sample 3 in values.csv")
-        else:
-            runs_by_seed[seed] = calibrate.Run(figures(code, tap, 1, good_hold=(holds or {}).get(seed, 1000.0),
-                                                       upsets=(upsets or {}).get(seed, 0)))
-    return runs.Samples(code, tap, runs.expected_seeds(count), runs_by_seed,
-                        calibrate.Run(figures(code, tap, 0, weak_flip=weak)))
-
-
-def sample_table(found, changed=None):
-    """A holding sample run at every setting that the sample step runs, with changed={(code, tap): Samples}."""
-    settings = calibrate.sample_settings(calibrate.outcomes(CORNER, found))
-    return {**{setting: sampled(*setting) for setting in settings}, **(changed or {})}
-
-
-def test_sample_settings_add_the_longer_neighbour():
-    # code 4 tap 3 holds its nominal sound run without flipping the weak CUT, so it is run for the guard of tap 2
-    found = table(flips=every_tap(4)[1:3] + [(6, 3)], holds={(6, 0): -900.0})
-    assert calibrate.sample_settings(calibrate.outcomes(CORNER, found)) == [(4, 1), (4, 2), (4, 3), (6, 3)]
-
-
-def test_every_sample_holds():
-    found = table(flips=every_tap(4)[1:])
-    choice = calibrate.pick(CORNER, found, sample_table(found))
-    assert choice.setting == (4, 2) and choice.miss is None
-    assert (choice.guard_shorter, choice.guard_longer) == ("held", "held")
-    assert choice.samples.code == 4 and choice.samples.tap == 2
-
-
-@pytest.mark.parametrize("changed, reason", [
-    (dict(holds={2: -1000.0}), "seed 2 flipped (-1000 mV)"),
-    (dict(holds={3: 200.0}), "seed 3 undecided (200 mV)"),
-    (dict(upsets={1: 2}), "seed 1 2 ratio cells upset"),
-    (dict(errors={3}), "seed 3 no good_held value"),
-    (dict(weak=-900.0), "the weak CUT did not flip in the sample run"),
-])
-def test_a_failing_sample_drops_the_candidate(changed, reason):
-    found = table(flips=every_tap(4)[1:] + every_tap(5)[1:])
-    samples = sample_table(found, {(4, 2): sampled(4, 2, **changed)})
-    choice = calibrate.pick(CORNER, found, samples)
-    # code 4 tap 3 has no longer guard; code 5 tap 2 has both
-    assert choice.setting == (5, 2)
-    assert reason in calibrate.sample_verdict(samples[(4, 2)])
-    lines = calibrate.candidates_table([choice], {(CORNER, *key): run for key, run in samples.items()}, found)
-    row = [line for line in lines if line.startswith("| tt | 4 | 2 |")][0]
-    assert row.endswith("| error |" if "errors" in changed else "| rejected |")
-
-
-def test_longer_guard_from_the_samples():
-    # code 4 tap 3 fails one sample, so tap 2 loses its longer guard and code 5 tap 2 keeps both
-    found = table(flips=every_tap(4)[1:] + every_tap(5)[1:])
-    samples = sample_table(found, {(4, 3): sampled(4, 3, holds={4: -1000.0})})
-    assert calibrate.guards(calibrate.outcomes(CORNER, found), 4, 2, samples) == ("held", "missed")
-    assert calibrate.pick(CORNER, found, samples).setting == (5, 2)
-
-
-def test_guards_held_missed_and_none():
-    found = table(flips=every_tap(4))
-    samples = sample_table(found, {(4, 2): sampled(4, 2, holds={1: -1000.0})})
-    outcomes = calibrate.outcomes(CORNER, found)
-    assert calibrate.guards(outcomes, 4, 0, samples) == ("none", "held")
-    assert calibrate.guards(outcomes, 4, 1, samples) == ("held", "missed")
-    assert calibrate.guards(outcomes, 4, 3, samples) == ("held", "none")
-
-
-@pytest.mark.parametrize("order", ["forward", "reversed"])
-def test_two_holding_candidates_in_both_orders(order):
-    found = table(flips=[(6, 1), (6, 2), (3, 1), (3, 2)], holds={(3, 3): -900.0, (6, 3): -900.0})
-    samples = sample_table(found)
-    if order == "reversed":
-        found, samples = reversed_table(found), dict(reversed(list(samples.items())))
-    # both have the shorter guard held and the longer missed at tap 2, and tap 1 has both: the lower code wins
-    assert calibrate.pick(CORNER, found, samples).setting == (3, 1)
-
-
-def test_no_candidate_holds_its_samples():
-    found = table(flips=[(4, 2), (5, 1)])
-    samples = sample_table(found, {(4, 2): sampled(4, 2, holds={1: -1000.0, 2: -800.0}),
-                                   (5, 1): sampled(5, 1, holds={3: -1000.0})})
-    choice = calibrate.pick(CORNER, found, samples)
-    assert choice.setting == (5, 1)
-    assert choice.miss.startswith("no candidate holds its samples; nearest code 5 tap 1: 1 of 4 sound samples "
-                                  "failed (seed 3 flipped (-1000 mV)); code 4 tap 2: 2 of 4")
-    assert "BL 480 mV and BLB 680 mV after the pulse" in choice.miss
-    assert calibrate.miss_list([choice])[1].startswith("- tt (code 5, tap 1): no candidate holds its samples")
-
-
-def test_nearest_sampled_setting_in_both_orders():
-    found = table(flips=[(4, 2), (5, 1)])
-    first = {(4, 2): sampled(4, 2, holds={1: -1000.0}), (5, 1): sampled(5, 1, holds={3: -600.0})}
-    second = {(4, 2): sampled(4, 2, holds={1: -600.0}), (5, 1): sampled(5, 1, holds={3: -1000.0})}
-    assert calibrate.pick(CORNER, found, sample_table(found, first)).setting == (5, 1)
-    assert calibrate.pick(CORNER, found, sample_table(found, second)).setting == (4, 2)
-
-
-def test_missing_sample_run_is_an_error():
-    found = table(flips=every_tap(4)[1:])
-    samples = sample_table(found)
-    del samples[(4, 3)]
-    with pytest.raises(calibrate.CalibrationError, match="no sample run at code 4 tap 3"):
-        calibrate.pick(CORNER, found, samples)
-
-
-def test_codes_entry_of_a_sampled_choice(tmp_path):
-    found = table(flips=every_tap(4)[1:])
-    choice = calibrate.pick(CORNER, found, sample_table(found, {(4, 2): sampled(4, 2, holds={2: 700.0})}))
-    path = tmp_path / "codes.toml"
-    calibrate.write_codes(path, calibrate.TIMES, [choice], "python3 -m buds.calibrate", {})
-    entry = calibrate.tomllib.loads(path.read_text())["corners"][CORNER]
-    assert set(entry) == {"code", "tap"} | rcrt.RECORD_KEYS
-    assert (entry["samples"], entry["samples_failed"], entry["worst_hold_mv"], entry["worst_seed"]) == (4, 0, 700.0, 2)
-    assert rcrt.read_codes(path)[1][CORNER].code == 4
-
-
-def test_report_text():
-    found = table(flips=every_tap(4)[1:])
-    samples = {(CORNER, *key): run for key, run in sample_table(found).items()}
-    choice = calibrate.pick(CORNER, found, {key[1:]: run for key, run in samples.items()})
-    fresh = {(CORNER, 4, 2): sampled(4, 2, holds={10003: -1000.0}, count=3)}
-    fresh[(CORNER, 4, 2)] = runs.Samples(4, 2, runs.expected_seeds(3, 1), {
-        10001 + index: run for index, run in enumerate(fresh[(CORNER, 4, 2)].runs.values())},
-        fresh[(CORNER, 4, 2)].weak)
-    text = calibrate.report_text([choice], found, samples, fresh, 1, "python3 -m buds.calibrate")
-    assert text.startswith("<!-- Generated by python3 -m buds.calibrate; do not edit. -->")
-    assert "| tt | 4 | 2 | 540 | 560 | 560 | 570 | 570 | held | held | 900 | 900 | 0 of 4 | 1000 | 1 | chosen |" in text
-    assert "| tt | 4 | 3 | candidate | 900 | 0 of 4 | 1000 | 1 | held |" in text
-    assert "misses: none" in text
-    assert "| tt | 4 | 2 | 10001 to 10003 | 0 of 3 | 1000 | 10001 | none |" in text
-
-
-def test_cell_kind_of_a_candidate_with_failing_samples():
-    found = calibrate.outcomes(CORNER, table(flips=[(4, 2)]))
-    assert calibrate.cell_kind(found[(4, 2)]) == "candidate"
-    assert calibrate.cell_kind(found[(4, 2)], sampled(4, 2)) == "candidate"
-    assert calibrate.cell_kind(found[(4, 2)], sampled(4, 2, holds={2: -1000.0})) == "samples"
 
 
 # READING
@@ -373,7 +48,7 @@ def test_signoff_output_and_run_folders(tmp_path):
     (tmp_path / f"{CORNER}.log").write_text(case("signoff_output.txt"))
     found = calibrate.read_corner(tmp_path, CORNER)
     assert len(found) == 72
-    assert found[(CORNER, 4, 1, 0)] == calibrate.Run(runs.parse_log(case("weak.txt")))
+    assert found[(CORNER, 4, 1, 0)] == runs.Run(runs.parse_log(case("weak.txt")))
     assert found[(CORNER, 4, 1, 0)].figures["bl_end"] == 398.4
     assert found[(CORNER, 4, 1, 1)].error.startswith("run failed: the command of bench rcrt exited with 1: rcrt: "
                                                     "the sound CUT was not written")
@@ -420,12 +95,12 @@ def test_failed_run_that_left_figures(tmp_path):
     ("cpu_s = 21.43", "cpu_s = 21.43 s", "line 14 is not 'name = value'"),
 ])
 def test_bad_values(line, replacement, message):
-    with pytest.raises(calibrate.CalibrationError, match=message):
+    with pytest.raises(runs.CalibrationError, match=message):
         runs.parse_log(case("weak.txt").replace(line, replacement))
 
 
 def test_missing_corner_folder(tmp_path):
-    with pytest.raises(calibrate.CalibrationError, match="no runs of corner tt"):
+    with pytest.raises(runs.CalibrationError, match="no runs of corner tt"):
         calibrate.read_corner(tmp_path, CORNER)
 
 
@@ -438,55 +113,47 @@ def test_shmoo_command():
 
 def test_sample_command():
     corner = calibrate.corners.get("ss_cold")
-    assert " ".join(calibrate.sample_command(corner, 4, 2, "runs/ss_cold/code_4_tap_2", 6, 40)) == (
+    assert " ".join(calibrate.sample_command(corner, 4, 2, "runs/ss_cold/code_4_tap_2", 4, 40)) == (
         "signoff sim signoff/sram6t.toml rcrt --corner ss_cold --samples 40 --at code=4 --at tap=2 "
-        "--at r_open=10000000.0 -j 6 --out runs/ss_cold/code_4_tap_2")
+        "--at r_open=10000000.0 -j 4 --out runs/ss_cold/code_4_tap_2")
     assert calibrate.sample_command(corner, 4, 2, "x", 6, 200, seed=3)[6:10] == ["--samples", "200", "--seed", "3"]
 
 
-# CODES FILE
+def test_form_check_commands(tmp_path, monkeypatch):
+    # the chosen settings are fs_cold code 5 tap 0 and tt code 0 tap 0, whose edges are code 4 tap 3 and none
+    commands = []
 
-def test_codes_file_reads_back(tmp_path):
-    choices = [calibrate.pick(CORNER, table(flips=every_tap(4)[1:])),
-               calibrate.pick("ss_cold", table(weak={(5, 1): 120.0}, errors={(6, 2, 0)}, corner="ss_cold"))]
-    path = tmp_path / "codes.toml"
-    calibrate.write_codes(path, calibrate.TIMES, choices, "python3 -m buds.calibrate", {CORNER: 0, "ss_cold": 1})
-    assert path.read_text().startswith("# Generated by python3 -m buds.calibrate")
-    times, settings = rcrt.read_codes(path)
-    assert times == calibrate.TIMES
-    assert settings[CORNER] == rcrt.Setting(4, 2, times, None)
-    assert settings["ss_cold"].code == 5 and settings["ss_cold"].tap == 1
-    assert settings["ss_cold"].miss.startswith("no candidate; nearest code 5 tap 1")
-    entry = calibrate.tomllib.loads(path.read_text())["corners"][CORNER]
-    assert set(entry) == {"code", "tap"} | rcrt.RECORD_FIGURES - {"worst_hold_mv"} | rcrt.RECORD_GUARDS
-    assert entry["guard_shorter"] == entry["guard_longer"] == "held"
-    assert entry["t_pulse_ps"] == 540.0
+    def simulate(command, out, output, times, bar):
+        commands.append(" ".join(command).replace(str(tmp_path), "RUNS"))
+        given = dict(word.split("=") for word in command if "=" in word)
+        sample_runs.write(out, command[5], int(given["code"]), int(given["tap"]), runs.expected_seeds(2),
+                          full=int(given["full"]))
+        return "", 0
 
-
-def test_codes_file_with_a_failed_run_and_quotes(tmp_path):
-    weak_errors = {(code, tap, 0) for code in calibrate.CODES for tap in calibrate.TAPS}
-    choice = calibrate.pick(CORNER, table(errors=weak_errors))
-    choice = calibrate.Choice(choice.corner, choice.outcome, choice.guard_shorter, choice.guard_longer,
-                              choice.miss + ' "quoted" \\ back')
-    path = tmp_path / "codes.toml"
-    calibrate.write_codes(path, calibrate.TIMES, [choice], "python3 -m buds.calibrate", {})
-    _, settings = rcrt.read_codes(path)
-    assert settings[CORNER].miss.endswith(' "quoted" \\ back')
-    assert math.isnan(calibrate.tomllib.loads(path.read_text())["corners"][CORNER]["weak_flip_mv"])
-
-
-def test_other_corners_kept_with_the_same_times(tmp_path):
-    path = tmp_path / "codes.toml"
-    first = calibrate.pick("ss_cold", table(flips=[(5, 3)], corner="ss_cold"))
-    calibrate.write_codes(path, calibrate.TIMES, [first], "first", {})
-    second = calibrate.pick(CORNER, table(flips=[(2, 3)]))
-    calibrate.write_codes(path, calibrate.TIMES, [second], "second", {CORNER: 0, "ss_cold": 1})
-    assert list(rcrt.read_codes(path)[1]) == [CORNER, "ss_cold"]
-    calibrate.write_codes(path, {**calibrate.TIMES, "stress_ns": 50.0}, [second], "third", {})
-    assert list(rcrt.read_codes(path)[1]) == [CORNER]
+    monkeypatch.setattr(calibrate, "signoff_sim", simulate)
+    outcome = pick.outcomes("fs_cold", table(corner="fs_cold"))[(5, 0)]
+    choices = [pick.Choice("fs_cold", outcome, 0, 0), pick.Choice(CORNER, pick.outcomes(CORNER, table())[(0, 0)], 0, 0)]
+    checks = calibrate.form_checks(choices, tmp_path, calibrate.TIMES, 2, 2)
+    start = "signoff sim signoff/sram6t.toml rcrt --corner"
+    assert commands == [
+        f"{start} fs_cold --samples 2 --at sound=0 --at full=1 --at code=5 --at tap=0 --at r_open=10000000.0 -j 2 "
+        "--out RUNS/fs_cold/sound_0_full_1_code_5_tap_0",
+        f"{start} fs_cold --samples 2 --at sound=0 --at full=1 --at code=4 --at tap=3 --at r_open=10000000.0 -j 2 "
+        "--out RUNS/fs_cold/sound_0_full_1_code_4_tap_3",
+        f"{start} tt --samples 2 --at sound=0 --at full=1 --at code=0 --at tap=0 --at r_open=10000000.0 -j 2 "
+        "--out RUNS/tt/sound_0_full_1_code_0_tap_0",
+        f"{start} fs_cold --samples 2 --at sound=0 --at full=0 --at code=5 --at tap=0 --at r_open=10000000.0 -j 2 "
+        "--out RUNS/fs_cold/sound_0_full_0_code_5_tap_0",
+        f"{start} fs_cold --samples 2 --at sound=0 --at full=0 --at code=4 --at tap=3 --at r_open=10000000.0 -j 2 "
+        "--out RUNS/fs_cold/sound_0_full_0_code_4_tap_3",
+        f"{start} tt --samples 2 --at sound=0 --at full=0 --at code=0 --at tap=0 --at r_open=10000000.0 -j 2 "
+        "--out RUNS/tt/sound_0_full_0_code_0_tap_0"]
+    assert [(check.setting, check.role) for check in checks["fs_cold"]] == [((5, 0), "chosen"), ((4, 3), "edge")]
+    assert [(check.setting, check.role) for check in checks[CORNER]] == [((0, 0), "chosen")]
+    assert checks["fs_cold"][0].vdd_mv == pytest.approx(1080.0) and checks["fs_cold"][0].within
 
 
-# WHOLE PICK FROM A FOLDER
+# WHOLE CALIBRATION FROM A FOLDER
 
 def write_shmoo(folder, found, corner=CORNER):
     lines = []
@@ -501,7 +168,10 @@ def write_shmoo(folder, found, corner=CORNER):
 def outputs(tmp_path):
     return ["--codes", str(tmp_path / "codes.toml"), "--plot", str(tmp_path / "shmoo.png"), "--table",
             str(tmp_path / "table.csv"), "--report", str(tmp_path / "report.md"), "--candidates",
-            str(tmp_path / "candidates.csv"), "--runs", str(tmp_path / "runs")]
+            str(tmp_path / "candidates.csv"), "--runs", str(tmp_path / "runs"), "--faults", str(tmp_path / "faults")]
+
+
+OUTPUTS = ("codes.toml", "shmoo.png", "table.csv", "report.md", "candidates.csv", "faults")
 
 
 def test_nominal_pick_from_folder(tmp_path, capsys):
@@ -510,59 +180,194 @@ def test_nominal_pick_from_folder(tmp_path, capsys):
                            *outputs(tmp_path)]) == 0
     committed = (tmp_path / "table.csv").read_text().splitlines()
     assert committed[0].startswith("# Generated by python3 -m buds.calibrate --from") and len(committed) == 75
-    assert committed[1] == "# times write_ns=20.0 settle_ns=60.0 precharge_ns=15.0 stress_ns=5.0 read_ns=5.0"
+    assert committed[1] == "# times write_ns=20.0 settle_ns=250.0 precharge_ns=15.0 stress_ns=5.0 read_ns=5.0"
     assert not (tmp_path / "codes.toml").exists() and not (tmp_path / "report.md").exists()
+    assert not (tmp_path / "faults").exists()
     assert (tmp_path / "shmoo.png").stat().st_size > 0
     assert (tmp_path / "shmoo" / "settings.md").read_text().splitlines()[2].startswith("| tt | 4 | 2 | 540 |")
     assert "tt,7,0,1,error," in (tmp_path / "shmoo" / "shmoo.csv").read_text()
     assert "misses: none" in capsys.readouterr().out
 
 
-def write_sample_runs(folder, settings, seeds, changed=None):
+def shmoo_table(tmp_path, tt=None, ss_cold=None):
+    """The shmoo table of tt (code 3 taps 1 to 3 and code 5 taps 1 to 3 flip the weak CUT) and ss_cold (code 4
+    taps 2 and 3 flip it, and code 7 tap 1 upsets a ratio cell), written where --from-table reads it."""
+    found = {**table(**(tt or dict(flips=every_tap(3)[1:] + every_tap(5)[1:]))),
+             **table(corner="ss_cold", **(ss_cold or dict(flips=every_tap(4)[2:], upsets={(7, 1, 0): 1})))}
+    report.write_csv(tmp_path / "shmoo.csv", found, "test", calibrate.TIMES)
+    return found
+
+
+# one sound sample flips at tt code 3 tap 2, which leaves code 5 tap 2 as the pick
+CHANGED = {(CORNER, 3, 2): {"holds": {7: -1000.0}}}
+
+
+def write_sample_runs(folder, found, names, count=40, changed=CHANGED, full=None, short=None, fresh=None):
+    """Sample runs at every setting that the sample step runs, both forms of the form check at the settings of full
+    and fresh draws at the settings given, every sample holding unless changed, full, short or fresh
+    ({(corner, code, tap): options of sample_runs.write}) say otherwise."""
     calibrate.write_times(folder / "times.toml", calibrate.TIMES, "test")
-    for code, tap in settings:
-        sample_runs.write(calibrate.sample_folder(folder, CORNER, code, tap), CORNER, code, tap, seeds,
-                          **(changed or {}).get((code, tap), {}))
+    seeds = runs.expected_seeds(count)
+    for name in names:
+        for code, tap in pick.sample_settings(pick.outcomes(name, found)):
+            sample_runs.write(calibrate.sample_folder(folder, name, code, tap), name, code, tap, seeds,
+                              **(changed or {}).get((name, code, tap), {}))
+    for (name, code, tap), options in (full or {}).items():
+        sample_runs.write(calibrate.sample_folder(folder, name, code, tap, at=calibrate.FULL), name, code, tap,
+                          seeds, full=1, **options)
+        sample_runs.write(calibrate.sample_folder(folder, name, code, tap, at=calibrate.SHORT), name, code, tap,
+                          seeds, full=0, **(short or {}).get((name, code, tap), {}))
+    for (name, code, tap), options in (fresh or {}).items():
+        sample_runs.write(calibrate.sample_folder(folder, name, code, tap, 3), name, code, tap,
+                          runs.expected_seeds(20, 3), **options)
+
+
+def calibration(tmp_path, *extra, corners="tt,ss_cold"):
+    return calibrate.main(["--from-table", str(tmp_path / "shmoo.csv"), "--corners", corners, "--from-runs",
+                           *extra, *outputs(tmp_path)])
+
+
+# the chosen settings and their weak-side edges
+CHECKS = {(CORNER, 5, 2): {}, (CORNER, 5, 1): {}, ("ss_cold", 4, 3): {}, ("ss_cold", 4, 2): {}}
 
 
 def test_calibration_from_table_and_runs(tmp_path):
-    shmoo = table(flips=every_tap(4)[1:] + every_tap(5)[1:])
-    calibrate.write_csv(tmp_path / "shmoo.csv", shmoo, "test", calibrate.TIMES)
-    settings = calibrate.sample_settings(calibrate.outcomes(CORNER, shmoo))
-    write_sample_runs(tmp_path / "runs", settings, runs.expected_seeds(40), {(4, 2): {"holds": {7: -1000.0}}})
-    write_sample_runs(tmp_path / "runs", [], ())
-    for code, tap in [(5, 2)]:
-        sample_runs.write(calibrate.sample_folder(tmp_path / "runs", CORNER, code, tap, 3), CORNER, code, tap,
-                          runs.expected_seeds(20, 3), holds={30005: 450.0})
-    assert calibrate.main(["--from-table", str(tmp_path / "shmoo.csv"), "--corners", CORNER, "--from-runs",
-                           "--fresh-samples", "20", "--fresh-seed", "3", *outputs(tmp_path)]) == 0
-    assert rcrt.read_codes(tmp_path / "codes.toml")[1][CORNER].code == 5
-    report = (tmp_path / "report.md").read_text()
-    assert "| tt | 4 | 2 | candidate | 900 | 1 of 40 | -1000 | 7 | rejected |" in report
-    assert "| tt | 5 | 2 | 30001 to 30020 | 1 of 20 | 450 | 30005 | seed 30005: undecided (450 mV) |" in report
+    found = shmoo_table(tmp_path)
+    fresh = {(CORNER, 5, 2): {"holds": {30005: 450.0}, "flips": {30007: 200.0}}, ("ss_cold", 4, 3): {}}
+    write_sample_runs(tmp_path / "runs", found, [CORNER, "ss_cold"], full=CHECKS, fresh=fresh)
+    assert calibration(tmp_path, "--fresh-samples", "20", "--fresh-seed", "3") == 0
+    _, settings = rcrt.read_codes(tmp_path / "codes.toml")
+    assert (settings[CORNER].code, settings[CORNER].tap) == (5, 2)
+    # ss_cold has candidates at code 4 taps 2 and 3 only, tied at one tap of margin on one side: the longer tap
+    assert (settings["ss_cold"].code, settings["ss_cold"].tap) == (4, 3)
+    entry = rcrt.tomllib.loads((tmp_path / "codes.toml").read_text())["corners"][CORNER]
+    assert {key: entry[key] for key in ("samples", "escapes", "overkill", "margin_weak", "margin_sound")} == {
+        "samples": 40, "escapes": 0, "overkill": 0, "margin_weak": 1, "margin_sound": 1}
+    text = (tmp_path / "report.md").read_text()
+    assert "| tt | 3 | 2 | candidate | 900 | 0 of 40 | 1 of 40 | 0 | 0 | 1 | 1 |" in text
+    assert "| tt | 5 | 2 | 30001 to 30020 | 1 of 20 | 1 of 20 | 0 | 0 | 38 of 40 |" in text
+    assert "| ss_cold | 4 | 3 | chosen | 40 | none | 0 | 0 |" in text
+    assert "| ss_cold | 4 | 2 | edge | 40 | none | 0 | 0 |" in text
+    assert "misses: none" in text
     assert not (tmp_path / "table.csv").exists()
     candidates = (tmp_path / "candidates.csv").read_text().splitlines()
     assert candidates[0].startswith("# Generated by python3 -m buds.calibrate --from-table")
-    assert len(candidates) == 2 + len(settings) + 1
+    settings_run = sum(len(pick.sample_settings(pick.outcomes(name, found))) for name in (CORNER, "ss_cold"))
+    assert len(candidates) == 2 + settings_run + 2 + 2 * len(CHECKS)
+    low = (tmp_path / "faults" / "code_too_low.patch").read_text()
+    assert low.startswith("Deliberate test bug, generated by python3 -m buds.calibrate --from-table")
+    assert "-code = 5\n+code = 4\n" in low
+    assert report.fault_patch("ratio_overwritten", (tmp_path / "codes.toml").read_text()) == \
+        (tmp_path / "faults" / "ratio_overwritten.patch").read_text()
+    assert (tmp_path / "shmoo.png").stat().st_size > 0
+
+
+def test_fault_corners_from_the_same_table(tmp_path):
+    found = shmoo_table(tmp_path)
+    write_sample_runs(tmp_path / "runs", found, [CORNER], full={(CORNER, 5, 2): {}, (CORNER, 5, 1): {}})
+    # ss_cold is not calibrated, so it needs an entry in the codes file to be moved by ratio_overwritten
+    (tmp_path / "codes.toml").write_text(report.codes_text(calibrate.TIMES, {"ss_cold": {"code": 4, "tap": 2}},
+                                                           "earlier"))
+    assert calibration(tmp_path, corners=CORNER) == 0
+    assert list(rcrt.read_codes(tmp_path / "codes.toml")[1]) == [CORNER, "ss_cold"]
+    assert "+code = 7\n+tap = 1\n" in (tmp_path / "faults" / "ratio_overwritten.patch").read_text()
+
+
+def test_fault_corners_needed_when_simulating():
+    options = calibrate.argparse.Namespace(from_table=None, source=None)
+    with pytest.raises(runs.CalibrationError, match="the fault patches are checked on the shmoo of ss_cold"):
+        calibrate.fault_table({}, [CORNER], options)
+
+
+def nothing_written(tmp_path):
+    return not any((tmp_path / name).exists() for name in OUTPUTS)
+
+
+def test_fault_check_stops_the_calibration(tmp_path, capsys):
+    # code 4 flips the weak CUT at tt but fails the sound CUT, so code_too_low at code 5 tap 2 would pass
+    found = shmoo_table(tmp_path, tt=dict(flips=every_tap(3)[1:] + every_tap(4)[1:] + every_tap(5)[1:],
+                                          holds={setting: -900.0 for setting in every_tap(4)}))
+    write_sample_runs(tmp_path / "runs", found, [CORNER, "ss_cold"], full=CHECKS)
+    assert calibration(tmp_path) == 1
+    assert "code_too_low would not fail: the nominal weak CUT at tt code 4 tap 2 flips" in capsys.readouterr().err
+    assert nothing_written(tmp_path)
+
+
+def test_ratio_fault_check_stops_the_calibration(tmp_path, capsys):
+    found = shmoo_table(tmp_path, ss_cold=dict(flips=every_tap(4)[2:]))
+    write_sample_runs(tmp_path / "runs", found, [CORNER, "ss_cold"], full=CHECKS)
+    assert calibration(tmp_path) == 1
+    assert "ratio_overwritten would not fail" in capsys.readouterr().err
+    assert nothing_written(tmp_path)
+
+
+@pytest.mark.parametrize("setting", [(5, 2), (5, 1)], ids=["chosen", "edge"])
+def test_caught_in_the_form_check_is_an_escape_everywhere(tmp_path, setting):
+    found = shmoo_table(tmp_path)
+    write_sample_runs(tmp_path / "runs", found, [CORNER, "ss_cold"],
+                      full={**CHECKS, (CORNER, *setting): {"pre": {11: 320.0}}})
+    assert calibration(tmp_path) == 0
+    entry = rcrt.tomllib.loads((tmp_path / "codes.toml").read_text())["corners"][CORNER]
+    assert entry["escapes"] == 1 and entry["miss"].startswith("no holding candidate")
+    caught = f"seed 11 caught by the write (pre_stress 320 mV) in the full form at code 5 tap {setting[1]}"
+    assert caught in entry["miss"]
+    text = (tmp_path / "report.md").read_text()
+    role = "chosen" if setting == (5, 2) else "edge"
+    assert (f"| tt | 5 | {setting[1]} | {role} | 40 | seed 11 caught by the write (pre_stress 320 mV) | 0 | 1 | "
+            "+830.00 (seed 11) |") in text
+    assert "- seed 11: flip in the short form, caught in the full form" in text
+
+
+def test_form_departure_goes_into_the_codes_file(tmp_path, capsys):
+    found = shmoo_table(tmp_path)
+    write_sample_runs(tmp_path / "runs", found, [CORNER, "ss_cold"], full=CHECKS,
+                      short={("ss_cold", 4, 2): {"pre": {seed: 1180.0 for seed in range(1, 41)}}})
+    assert calibration(tmp_path) == 0
+    _, settings = rcrt.read_codes(tmp_path / "codes.toml")
+    assert (settings["ss_cold"].code, settings["ss_cold"].tap) == (4, 3)
+    assert settings["ss_cold"].miss == (
+        "form check at code 4 tap 2 (edge): pre_stress differs by +30.00 mV (short minus full) at seed 1, over the "
+        "2 mV tolerance; sign-off's weak samples at this corner rest on a short form that does not match the full "
+        "sequence")
+    assert settings[CORNER].miss is None
+    assert "| ss_cold | 4 | 2 | edge | 40 | none | 0 | 0 | +30.00 (seed 1) |" in (tmp_path / "report.md").read_text()
+    assert "- ss_cold (code 4, tap 3): form check at code 4 tap 2 (edge)" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("form", ["full", "short"])
+def test_form_check_without_figures_stops(tmp_path, capsys, form):
+    found = shmoo_table(tmp_path)
+    broken = {(CORNER, 5, 1): {"weak_skip": tuple(range(1, 41))}}
+    write_sample_runs(tmp_path / "runs", found, [CORNER, "ss_cold"], short=broken if form == "short" else None,
+                      full={**CHECKS, **(broken if form == "full" else {})})
+    assert calibration(tmp_path) == 1
+    assert (f"tt: no weak sample of the form check in the {form} form at code 5 tap 1 gave figures"
+            in capsys.readouterr().err)
+    assert nothing_written(tmp_path)
+
+
+def test_form_check_missing_stops(tmp_path, capsys):
+    found = shmoo_table(tmp_path)
+    write_sample_runs(tmp_path / "runs", found, [CORNER, "ss_cold"], full=CHECKS)
+    shutil.rmtree(calibrate.sample_folder(tmp_path / "runs", "ss_cold", 4, 2, at=calibrate.SHORT))
+    assert calibration(tmp_path) == 1
+    assert "sound_0_full_0_code_4_tap_2/spec/values.csv: no values file" in capsys.readouterr().err
+    assert nothing_written(tmp_path)
 
 
 def test_sample_runs_at_other_times(tmp_path):
-    shmoo = table(flips=[(4, 2)])
-    calibrate.write_csv(tmp_path / "shmoo.csv", shmoo, "test", calibrate.TIMES)
-    write_sample_runs(tmp_path / "runs", [(4, 2), (4, 3)], runs.expected_seeds(40))
+    found = shmoo_table(tmp_path)
+    write_sample_runs(tmp_path / "runs", found, [CORNER, "ss_cold"], full=CHECKS)
     calibrate.write_times(tmp_path / "runs" / "times.toml", {**calibrate.TIMES, "stress_ns": 20.0}, "test")
-    assert calibrate.main(["--from-table", str(tmp_path / "shmoo.csv"), "--corners", CORNER, "--from-runs",
-                           *outputs(tmp_path)]) == 1
-    assert not (tmp_path / "codes.toml").exists()
+    assert calibration(tmp_path) == 1
+    assert nothing_written(tmp_path)
 
 
 def test_sample_runs_of_another_draw_fail(tmp_path):
-    shmoo = table(flips=[(4, 2)])
-    calibrate.write_csv(tmp_path / "shmoo.csv", shmoo, "test", calibrate.TIMES)
-    write_sample_runs(tmp_path / "runs", [(4, 2), (4, 3)], runs.expected_seeds(40, 2))
+    found = shmoo_table(tmp_path)
+    write_sample_runs(tmp_path / "runs", found, [CORNER, "ss_cold"], count=41, full=CHECKS)
     (tmp_path / "codes.toml").write_text("# committed\n")
-    assert calibrate.main(["--from-table", str(tmp_path / "shmoo.csv"), "--corners", CORNER, "--from-runs",
-                           *outputs(tmp_path)]) == 1
+    assert calibration(tmp_path) == 1
     assert (tmp_path / "codes.toml").read_text() == "# committed\n"
     assert not (tmp_path / "report.md").exists()
 
@@ -573,8 +378,8 @@ def test_failed_shmoo_leaves_the_codes_file(tmp_path, broken):
     codes.write_text("# committed\n")
     folder = tmp_path / "shmoo"
     if broken != "no folder":
-        write_shmoo(folder, table(errors=set((code, tap, sound) for code in calibrate.CODES for tap in calibrate.TAPS
-                                             for sound in calibrate.SOUND)))
+        write_shmoo(folder, table(errors=set((code, tap, sound) for code in pick.CODES for tap in pick.TAPS
+                                             for sound in pick.SOUND)))
     if broken == "no output":
         (folder / f"{CORNER}.log").unlink()
     assert calibrate.main(["--from", str(folder), "--corners", CORNER, *outputs(tmp_path)]) == 1

@@ -66,7 +66,8 @@ def test_run_collects_values_in_own_folder(tmp_path):
 # CPU time against the children's rusage of this process, which starts only this run meanwhile. The transient takes
 # about half a second, long enough that a lost system time or a factor of 2 shows.
 def test_cpu_time_of_a_run_is_that_of_its_process(tmp_path):
-    deck = VALUE_DECK.replace("op", "tran 1p 100n")
+    # enough work that the CPU seconds stand well clear of the 0.2 s floor on the fastest machine of our kind
+    deck = VALUE_DECK.replace("op", "tran 1p 500n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = ngspice.run("cpu", deck.replace("v1 a 0 1.5", "v1 a 0 sin(0 1.5 1g)"), tmp_path / "cpu")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -172,6 +172,21 @@ def test_bench_without_its_extracted_cell_fails(tmp_path, monkeypatch):
         steps.pulse_decks(corners.get("ss_cold"))
 
 
+def test_rcrt_decks_run_every_form(tmp_path, monkeypatch):
+    codes = tmp_path / "codes.toml"
+    codes.write_text("[times]\nwrite_ns = 20.0\nsettle_ns = 250.0\nprecharge_ns = 15.0\nstress_ns = 5.0\n"
+                     "read_ns = 5.0\n\n[corners.ss_cold]\ncode = 4\ntap = 2\n")
+    monkeypatch.setenv("BUDS_CODES", str(codes))
+    monkeypatch.setattr(steps, "FOLDER", tmp_path / "steps")
+    decks = steps.rcrt_decks(corners.get("ss_cold"))
+    titles = {name: deck.splitlines()[0] for name, (deck, _) in decks.items()}
+    assert titles == {"weak_full": "* rcrt full form, code 4, tap 2",
+                      "weak_short": "* rcrt weak short form, code 4, tap 2",
+                      "sound": "* rcrt sound short form, code 4, tap 2"}
+    for name, passes in (("weak_full", 1), ("weak_short", 1), ("sound", 2)):
+        assert steps.with_max_step(decks[name][0]).count(" 0 1p\n") == passes
+
+
 def test_unknown_deck_is_refused(capsys):
     with pytest.raises(SystemExit) as exit:
         steps.main(["nokit"])
