@@ -569,3 +569,228 @@ cases with schematic-level simulations of trial sizes of its own (``/tmp`` decks
 Cases that held: the 1.0/0.35 precharge pair charges 130 fF within 10 mV in 9.2 ns at ss_cold, ``m = 56`` on the
 kit's nfet scales its current 56 times, the load devices leak 17 nA at ff_hot, a weak cell keeps Q within 5 mV of
 VDD through the open at every corner, and ``.ic`` values set by a parameter switch correctly between the passes.
+
+
+Weak cells under mismatch
+-------------------------
+
+The first calibration judged the weak side by one nominal run. A probe run of its settings with the weak cell under
+mismatch found the gap that the table below keeps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - At the settings of commit 93ac0eb, 13 of sign-off's 40 weak samples escaped at ss_cold (code 4, tap 2,
+       weak_flip -465 to 442 mV) and 7 of 40 at fs_cold (code 5, tap 0), and 11 and 4 of 40 with signoff sim
+       ``--seed 7101``, while the nominal weak cell flipped at every corner. These are the two corners whose
+       shorter guard was missed or did not exist.
+     - serious
+     - The locked row weak_detected_mc holds the weak side over 40 samples at every corner. The calibration runs
+       the 40 weak samples beside the 40 sound samples at every candidate and at every neighbouring tap that a
+       margin needs, counts escapes and overkill, and picks by the margins in taps on both sides.
+     - weak_detected_mc in every ``signoff run`` (200 weak samples), and ``signoff/pending`` with the escapes per
+       corner while it fails. The escape and overkill counts and both margins of every setting run are in
+       ``calibration/report.md`` and ``doc/calibration.md``.
+   * - M2
+     - The first calibration's fresh draw reported ss_cold sample 10023 and fs_cold sample 10098 as caught by the
+       write (pre_stress -1080 mV) in the weak short form, which then set both nodes of its weak cell by
+       ``.nodeset`` only. Their operating point fell back on gmin stepping and settled with Q low, so two written
+       cells read as failed writes.
+     - serious
+     - The weak short form holds the cell's QB low with ``.ic`` and only guides Q high with ``.nodeset``, so the
+       operating point keeps the written state and still holds the drop across the open.
+     - ``tests/test_rcrt.py::test_weak_short_form_starts_its_sample_written`` (ss_cold sample 10023 written), and
+       the calibration's fresh draw and form check (``calibration/report.md``).
+
+Review of the coverage and tile plan
+------------------------------------
+
+One reviewer was given the requirements and the plan with its Calibration, Coverage over mismatch and Test tile
+sections, and worked its cases by reading and arithmetic, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A miss's setting taken by the fewest escapes plus overkill would pick fs_cold code 5 tap 2 (one sound
+       sample lost, seed 4) over neighbours with two escapes each, and good_held, met since commit 18ca798,
+       would fail in CI. With one escape the sums tie and no rule decided.
+     - serious
+     - A miss's setting is chosen among the settings with no overkill, no upset and no error, by the fewest
+       escapes, then by the margins. Only where none is free of overkill does the fewest overkill decide, and the
+       miss list then says that good_held will fail. A final tie goes to the tap nearer the middle of its run.
+     - ``tests/test_pick.py``: ``test_miss_never_trades_overkill_for_escapes`` (0 escapes and 1 overkill against 2
+       escapes and 0 overkill, in both orders, and with equal sums), ``test_miss_with_fewest_escapes``,
+       ``test_miss_where_every_setting_has_overkill``, ``test_two_taps_tied_on_both_margins_take_the_middle`` and
+       ``test_two_taps_tied_exactly_take_the_longer``.
+   * - C2
+     - 200 weak samples in the full sequence at 11 to 14 CPU s would add 18 to 23 minutes on 2 cores to CI, and
+       the tile's pattern and rcrt runs would take it to 55 to 70 minutes.
+     - serious
+     - CI is measured on a clean clone when the weak samples land and before the tile is drawn. The weak
+       samples run in a short form whose state and outcome were compared with the full sequence (F1 to F3
+       below). The tile's near and far rcrt runs stay outside CI.
+     - The README's CI time on 2 cores and the spec check's CPU seconds before and after the weak samples. The
+       tile items: *not written yet*, with ``buds:tile16x16``.
+   * - C3
+     - With sign-off's default extraction every net is one node, so the tile's near and far runs would agree by
+       construction. The shared VSS rail of two ratio rows drops 3 to 7 mV at the far column by hand, and a met2
+       strap 10 to 43 mV, against a weak-side gap of 7 mV.
+     - serious
+     - The tile's near and far runs use an extraction with wire resistance, the drop is worked by hand, the ratio
+       rows are strapped from both sides, and the far column's rail resistance goes into the slice.
+     - *not written yet*, with ``buds:tile16x16``.
+   * - C4
+     - The bitline load assumed 16 drawn cells, and a tile column has 24, so a tile column would carry 136 rows,
+       6.6% too much, and end about 44 mV higher at tt code 4 tap 2.
+     - serious
+     - The bench counts the drawn cells on the bitline from the extracted netlist and prints the count beside
+       c_bitline_ff.
+     - *not written yet*, with ``buds:tile16x16``. ``buds/defects.py`` still takes 16 drawn rows.
+   * - C5
+     - The drawn tile has no weak cell, so a Verilog model whose test never flips a cell, or whose code
+       comparison is reversed, would agree with ngspice on every cell.
+     - serious
+     - The model takes a list of weak cells, and its check inserts the open into the same cells of the extracted
+       tile and runs a setting that flips them and one that does not.
+     - *not written yet*, with ``buds:verilog``.
+   * - c1
+     - A weak sample that fails its write would count as nothing at a setting.
+     - minor
+     - It counts as an escape at every setting of its corner and is reported as caught by the write, with its
+       pre_stress.
+     - ``tests/test_pick.py``: ``test_weak_sample_caught_by_the_write_at_the_bar`` and
+       ``test_sample_caught_in_the_full_form_escapes_at_every_setting``.
+   * - c2
+     - The calibration budget was stale.
+     - minor
+     - The run time of the calibration with the weak samples is measured and written down.
+     - ``doc/calibration.md`` (run time).
+   * - c3
+     - code_too_low and ratio_overwritten patch the generated codes file, so a new calibration can leave them
+       without a place to apply or with a setting that no longer fails.
+     - minor
+     - The calibration writes both patches from the new codes file and stops where the shmoo shows that a
+       patched setting would not fail its row.
+     - ``tests/test_report.py``: ``test_committed_fault_patches_are_generated``,
+       ``test_fault_check_stops_where_the_lower_code_flips`` and
+       ``test_fault_check_stops_where_the_ratio_cells_hold``, and both faults in every ``signoff run``.
+   * - c4
+     - A 16-cell ratio group changes the tile's ratio wordlines from 8 to 16.
+     - minor
+     - It is one of the allowed attempts at a wider window, and the tile is drawn to match if it is chosen.
+     - *not written yet*, with the design change of the next issue.
+
+Cases that held: the new pick keeps the landed settings at tt, sf_hot and ff_hot with a tap of margin on each side,
+weak_detected_mc reaches the bench's parameter sound = 0, and the ratio wordline's RC across the tile is about 1 ps.
+
+Review of the weak sample forms
+-------------------------------
+
+The 200 weak samples of weak_detected_mc could not fit the CI budget in the full sequence, so a weak short form,
+a trimmed sound short form and saving only the measured vectors were proposed. Before they were built, one
+reviewer who had no part in them was given the requirements, the plan and the proposal, and ran copies of the
+built decks of one ss_cold run with ngspice (``/tmp`` decks, not kept).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - After the full write and the 60 ns settle the weak cell's Q was 1.037 V at the stress at ss_cold,
+       because the open's time constant (about 33 ns) had run only about 2.5 times, while the proposed short
+       form set Q to VDD. Near the weak-side edge the outcome changed: at ss_cold sample 1, code 4 tap 1, with
+       63.6 fF of wire, the full form detected (510 mV) and the short form let the cell escape (332 mV).
+     - serious
+     - settle_ns is 250 ns, which brings Q within 0.3 mV of its level through the open at every corner, and
+       the weak short form holds its cell's QB low with ``.ic`` and guides Q high with ``.nodeset``, so that its
+       operating point holds the drop across the open (M2). Every form ends with the same probe, hand-over, pulse, stress and read.
+     - ``doc/detection.md`` (Settle, Forms compared): at the setting of commit 93ac0eb and the weak-side edge of
+       every corner, 40 samples each, pre_stress within 0.23 mV and the bitline figures within 1.0 mV, with no
+       outcome changed. The calibration's form check at every calibration (``calibration/report.md``); at commit
+       234cd82, at the chosen setting and the weak-side edge of every corner, pre_stress within 0.30 mV, the
+       bitline figures within 0.96 mV, no outcome changed and no sample caught by the write.
+   * - F2
+     - The short form takes the write out of every weak sample in sign-off. A weak sample whose write fails in
+       the full form passes weak_detected_mc in CI.
+     - serious
+     - Not fixed in sign-off, for the CI budget: a short form that keeps the write and the settle costs about
+       1.5 times today's spec check. The nominal weak runs keep the full sequence. The calibration runs the 40
+       weak samples in the full form at two settings of every corner, and a sample caught by the write there is
+       an escape at every setting of the corner.
+     - ``tests/test_rcrt.py::test_weak_short_form_catches_a_failed_write``, a listed miss (a 0.1 ns write at
+       fs_cold is caught by the full form and passed by the short form).
+       ``tests/test_pick.py::test_sample_caught_in_the_full_form_escapes_at_every_setting`` and
+       ``test_caught_at_the_edge_only_escapes_at_every_setting``.
+   * - F3
+     - The proposed landing comparison could not fail: at the calibrated setting every weak sample flips to the
+       rail in both forms, so equal outcomes hide a 35 mV difference in the cell's starting state.
+     - serious
+     - The calibration compares the two forms at the chosen setting and at its weak-side edge, sample by sample,
+       on pre_stress and the four bitline figures within 2 mV, lists weak_flip off the rails and every outcome
+       that differs, and writes a departure into the corner's miss reason.
+     - ``tests/test_pick.py``: ``test_planted_offset_of_pre_stress_goes_into_the_miss`` (a 30 mV offset),
+       ``test_tolerance_of_each_state_figure`` (2.1 and 1.9 mV in both signs) and ``test_edge_setting``.
+       ``tests/test_calibrate.py::test_form_departure_goes_into_the_codes_file``.
+   * - F4
+     - With PREB falling as the drivers release, the 2 ns hand-over left both bitlines about 1 mV low at
+       ss_cold (bl_level 0.77 mV low), which makes the stress harsher for every sound sample.
+     - minor
+     - PREB falls 0.3 ns before the drivers release.
+     - ``tests/test_rcrt.py::test_short_forms_lower_preb_before_the_drivers_release``, and the 200 sound samples
+       in both sound forms (``doc/detection.md``: the same outcome for every sample, bitline figures within
+       0.035 mV).
+   * - F5
+     - The bench drivers put both bitlines at VDD before the precharge pair turned on, so the 10 mV precharge
+       check tested nothing in any form.
+     - minor
+     - In the full form both bitlines are driven to 0 and handed to the pair, and checked precharge_ns later.
+     - ``tests/test_rcrt.py``: ``test_full_form_precharges_both_bitlines_from_0`` and
+       ``test_full_form_precharge_is_checked_at_ss_cold`` (13 ns passes, a planted 6 ns fails).
+   * - F6
+     - The cost was above the estimate: about 1.26 times today's spec check, not 1.2, before the start-up of the
+       200 added bench processes.
+     - minor
+     - The forms were measured run by run, and the rcrt decks use ngspice's KLU solver (13.7% less CPU, no
+       outcome changed over 249 decks, bitline figures within 0.12 mV).
+     - The README's CI time and spec check CPU seconds before and after, and ``doc/detection.md`` (Run time):
+       1,878 CPU s at 93ac0eb and 2,210 at 234cd82 on one machine, 1.18 times.
+   * - F7
+     - Every header that signoff writes carries ``.option seed``, the nominal ones too, so a form chosen from
+       the header would make the nominal weak run short.
+     - minor
+     - The form follows SIGNOFF_SEED and the parameters, and the deck's title line names it.
+     - ``tests/test_rcrt.py``: ``test_seed_and_full_choose_the_form``,
+       ``test_nominal_weak_run_is_full_and_a_sample_short`` and ``test_deck_title_names_the_form``.
+   * - F8
+     - A written weak cell printed weak_flip 1,078.81 mV with pre_stress 1,037.03 mV, which the reviewer read as
+       not the lower of the two.
+     - minor
+     - No fault: weak_flip is the lower of the two only where pre_stress is under the 500 mV bar, as the plan
+       says.
+     - ``tests/test_rcrt.py``: ``test_weak_cut_caught_by_the_write_prints_a_failing_flip`` and
+       ``test_written_weak_cut_keeps_its_flip``.
+
+Cases that held: ratio cells set by ``.ic`` give the same pulse as written ones (bl_level 338.171 mV in both), a
+mismatch sample follows its index, so the full and the short form draw the same sample, the weak cell's state
+before the stress does not depend on the tap, dropping the probe from the inverse pass changes none of its
+figures, the pulse width does not move with the shorter short forms, and a measure on a vector that is not saved
+fails.

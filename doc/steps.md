@@ -58,23 +58,31 @@ The tolerances are those of `buds/steps.py`: a flip level and a count must not m
 | ladder, code 4, tap 3 | BL level | 1 mV | 408.39 mV | 408.47 mV | -0.08 mV |
 | ladder, code 4, tap 3 | RWL0 width | 1 ps | 747.57 ps | 747.50 ps | +0.07 ps |
 
-The rcrt bench was added later, at ss_cold's setting in `calibration/codes.toml` (code 4, tap 2). Its decks have
-two `tran` lines in the short form, one a pass, and both take the reference step.
+The rcrt bench was added later. Its three forms (`doc/detection.md`, Sequence) ran at ss_cold's setting in
+`calibration/codes.toml` (code 4, tap 3) on the tree of commit 234cd82, with the 250 ns settle and KLU. The sound
+deck has two `tran` lines, one a pass, and both take the reference step.
 
 | deck | figure | tolerance | as written | 1 ps maximum | difference |
 | --- | --- | --- | --- | --- | --- |
-| rcrt, weak, full form | weak_flip | 1 mV | 1079.81 mV | 1079.80 mV | +0.01 mV |
-| rcrt, weak, full form | pre_stress | 1 mV | 1037.20 mV | 1037.19 mV | +0.01 mV |
-| rcrt, weak, full form | bl_level, blb_level | 1 mV | 337.34, 324.17 mV | 337.42, 324.24 mV | -0.08, -0.08 mV |
-| rcrt, weak, full form | bl_end, blb_end | 1 mV | 363.01, 202.33 mV | 363.08, 202.19 mV | -0.07, +0.15 mV |
-| rcrt, weak, full form | t_pulse_ps | 1 ps | 991.30 ps | 991.19 ps | +0.11 ps |
-| rcrt, weak, full form | c_bitline_ff | 0.5 fF | 117.15 fF | 117.13 fF | +0.02 fF |
+| rcrt, weak, full form | weak_flip | 1 mV | 1079.91 mV | 1079.91 mV | 0.00 mV |
+| rcrt, weak, full form | pre_stress | 1 mV | 1071.31 mV | 1071.31 mV | 0.00 mV |
+| rcrt, weak, full form | bl_level, blb_level | 1 mV | 298.64, 286.19 mV | 298.69, 286.24 mV | -0.05, -0.05 mV |
+| rcrt, weak, full form | bl_end, blb_end | 1 mV | 327.70, 233.89 mV | 327.74, 233.85 mV | -0.05, +0.04 mV |
+| rcrt, weak, full form | t_pulse_ps | 1 ps | 1054.21 ps | 1054.11 ps | +0.11 ps |
+| rcrt, weak, full form | c_bitline_ff | 0.5 fF | 117.14 fF | 117.13 fF | +0.01 fF |
+| rcrt, weak, short form | pre_stress | 1 mV | 1071.50 mV | 1071.50 mV | 0.00 mV |
+| rcrt, weak, short form | bl_end, blb_end | 1 mV | 327.70, 233.85 mV | 327.75, 233.81 mV | -0.05, +0.05 mV |
+| rcrt, weak, short form | t_pulse_ps | 1 ps | 1054.22 ps | 1054.11 ps | +0.11 ps |
 | rcrt, sound, short form | good_hold | 1 mV | 1080.00 mV | 1080.00 mV | 0.00 mV |
-| rcrt, sound, short form | bl_end, blb_end | 1 mV | 378.71, 5.07 mV | 378.74, 5.08 mV | -0.03, -0.01 mV |
-| rcrt, sound, short form | t_pulse_ps | 1 ps | 991.31 ps | 991.19 ps | +0.11 ps |
+| rcrt, sound, short form | bl_end, blb_end | 1 mV | 365.57, 4.72 mV | 365.58, 4.73 mV | -0.01, -0.00 mV |
+| rcrt, sound, short form | t_pulse_ps | 1 ps | 1054.21 ps | 1054.11 ps | +0.11 ps |
 
-ratio_upsets (0), code and tap were equal, and the other figures moved less than those shown. One run took 9.8
-CPU seconds (weak) and 7.1 (sound) as written, against 230.8 and 108.6 at the 1 ps maximum step.
+ratio_upsets (0), code and tap were equal, and the other figures moved less than those shown. One run took 9.2
+CPU seconds (weak, full form), 2.6 (weak, short form) and 4.6 (sound) as written, against 341.6, 23.8 and 44.3 at
+the 1 ps maximum step. The whole comparison took 5 min 43 s and 429 CPU seconds on two workers. Before the weak
+short form and KLU (code 4 tap 2, 60 ns settle), the weak run took 9.8 CPU seconds and the sound run 7.1, in a
+run on an earlier machine, so the two pairs compare only loosely (machines of our kind differ up to 3 times in
+ngspice speed).
 
 CPU seconds of one run, as the decks were before (commit 6873737) and as they are now (commit cb1a405):
 
@@ -132,4 +140,4 @@ Both comparisons ran at the same time, each on two cores, while a `make size` to
 | ladder before and after | 6873737 and cb1a405 | `python3 -m buds.oneshot --workers 2 --oneshot build/extracted/oneshot.spice` |
 | ladder without options | cb1a405 | `ngspice.run` of `oneshot.ladder_deck(COLUMN, ss_cold, 4, 3)` with the `.option` line removed |
 | sign-off before and after | 6873737 and cb1a405 | `.ci/run` on clean clones, at the same time, on two cores each |
-| rcrt comparison | the commit that added the rcrt bench to `buds/steps.py` | `python3 -m buds.steps rcrt --workers 2` |
+| rcrt comparison | 234cd82 | `python3 -m buds.steps rcrt --workers 2` |
