@@ -514,7 +514,7 @@ def plot(table, choices, path):
                ("samples", "a weak sample escapes or a sound sample fails"),
                ("undecided", "undecided"), ("upsets", "ratio upsets"), ("error", "run error"))]
     figure.legend(handles=legend, loc="lower center", bbox_to_anchor=(0.5, 0.02), ncol=5, fontsize=7, frameon=False)
-    figure.text(0.5, 0.005, "W weak CUT, S sound CUT (? undecided, write: caught by the write), U ratio upsets, "
+    figure.text(0.5, 0.003, "W weak CUT, S sound CUT (? undecided, write: caught by the write), U ratio upsets,\n"
                             "E escaping weak samples, O overkill sound samples, BL/BLB in mV at the end of the weak "
                             "run's stress; outline: chosen (red: miss)",
                 ha="center", fontsize=6)
