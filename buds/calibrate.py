@@ -181,12 +181,15 @@ def run_samples(jobs, folder, times, workers, count, seed=None, at=None, simulat
 
 
 # FORM CHECK RUNS
-def form_checks(choices, folder, times, workers, count, simulate_runs=True):
+def form_checks(choices, folder, times, workers, count, simulate_runs=True, checked=None):
     """{corner: (FormCheck, ...)} of the weak samples at each chosen setting and its weak-side edge, one signoff sim
-    call in the full form and one in the short form at each. A form whose samples all failed at a setting stops the
-    calibration, because it would make every setting of its corner an error."""
+    call in the full form and one in the short form at each, leaving out the settings of checked {corner: checks}.
+    A form whose samples all failed at a setting stops the calibration, because it would make every setting of its
+    corner an error."""
     specification = corners.load()
-    roles = {(choice.corner, *setting): role for choice in choices for setting, role in form_settings(*choice.setting)}
+    done = {(corner, *check.setting) for corner, found in (checked or {}).items() for check in found}
+    roles = {(choice.corner, *setting): role for choice in choices for setting, role in form_settings(*choice.setting)
+             if (choice.corner, *setting) not in done}
     full = run_samples(list(roles), folder, times, workers, count, at=FULL, simulate_runs=simulate_runs)
     short = run_samples(list(roles), folder, times, workers, count, at=SHORT, simulate_runs=simulate_runs)
     checks = {choice.corner: [] for choice in choices}
@@ -199,6 +202,30 @@ def form_checks(choices, folder, times, workers, count, simulate_runs=True):
         checks[corner].append(FormCheck(code, tap, role, full[(corner, code, tap)], short[(corner, code, tap)],
                                         1e3 * specification[corner].vdd))
     return {corner: tuple(found) for corner, found in checks.items()}
+
+
+def unchecked(choice, checks):
+    found = {check.setting for check in checks}
+    return any(setting not in found for setting, _ in form_settings(*choice.setting))
+
+
+def checked_choices(choices, table, samples, options, times, simulate_runs):
+    """(choices, {corner: checks}) once every chosen setting and its edge have been form-checked. A sample caught by
+    the write escapes at every setting of its corner and can move the pick, so the check runs again at a moved
+    setting and its edge. Every round checks at least one new setting, so the settings of the grid bound the
+    rounds."""
+    checks = {choice.corner: () for choice in choices}
+    for _ in range(len(CODES) * len(TAPS)):
+        moved = [choice for choice in choices if unchecked(choice, checks[choice.corner])]
+        if not moved:
+            return choices, checks
+        for corner, found in form_checks(moved, options.runs, times, options.workers, options.samples,
+                                         simulate_runs, checks).items():
+            checks[corner] += found
+        choices = [pick(choice.corner, table, by_corner(samples, choice.corner), checks[choice.corner])
+                   for choice in choices]
+    raise CalibrationError("the form check did not reach every chosen setting within "
+                           f"{len(CODES) * len(TAPS)} rounds")
 
 
 # MAIN
@@ -305,8 +332,7 @@ def main(argv=sys.argv[1:]):
             samples = run_samples(jobs, options.runs, times, options.workers, options.samples,
                                   simulate_runs=simulate_runs)
             choices = [pick(name, table, by_corner(samples, name)) for name in names]
-            checks = form_checks(choices, options.runs, times, options.workers, options.samples, simulate_runs)
-            choices = [pick(name, table, by_corner(samples, name), checks[name]) for name in names]
+            choices, checks = checked_choices(choices, table, samples, options, times, simulate_runs)
 
             # codes file and fault patches, checked before anything is written
             entries = report.codes_entries(options.codes, times, choices, order)

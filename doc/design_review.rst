@@ -608,6 +608,18 @@ mismatch found the gap that the table below keeps.
        operating point keeps the written state and still holds the drop across the open.
      - ``tests/test_rcrt.py::test_weak_short_form_starts_its_sample_written`` (ss_cold sample 10023 written), and
        the calibration's fresh draw and form check (``calibration/report.md``).
+   * - M3
+     - A weak sample caught by the write in the form check escapes at every setting of its corner, which takes
+       every margin to 0 and can move the pick. A planted catch at tt moved the pick from code 5 tap 2 to tap 1,
+       and its edge, tap 0, had not been form-checked, so sign-off's weak samples there rested on an unchecked
+       form.
+     - minor
+     - The form check runs again at a moved pick's setting and edge, leaving out the settings checked already,
+       until every corner's pick has been checked (at most one round for each setting of the grid), and the
+       report says where the pick moved and whether its setting and edge were checked.
+     - ``tests/test_calibrate.py``: ``test_caught_in_the_form_check_is_an_escape_everywhere`` (the pick moves to
+       tap 1 and tap 0 is checked), ``test_moved_pick_without_its_form_check_stops`` and
+       ``test_form_check_commands``; ``tests/test_report.py::test_report_of_a_moved_pick``.
 
 Review of the coverage and tile plan
 ------------------------------------

@@ -152,6 +152,15 @@ def test_form_check_commands(tmp_path, monkeypatch):
     assert [(check.setting, check.role) for check in checks[CORNER]] == [((0, 0), "chosen")]
     assert checks["fs_cold"][0].vdd_mv == pytest.approx(1080.0) and checks["fs_cold"][0].within
 
+    # a second round leaves out the settings checked already
+    commands.clear()
+    again = calibrate.form_checks(choices, tmp_path / "again", calibrate.TIMES, 2, 2,
+                                  checked={"fs_cold": checks["fs_cold"][:1]})
+    assert [command.split("--out ")[1] for command in commands] == [
+        "RUNS/again/fs_cold/sound_0_full_1_code_4_tap_3", "RUNS/again/tt/sound_0_full_1_code_0_tap_0",
+        "RUNS/again/fs_cold/sound_0_full_0_code_4_tap_3", "RUNS/again/tt/sound_0_full_0_code_0_tap_0"]
+    assert [check.setting for check in again["fs_cold"]] == [(4, 3)]
+
 
 # WHOLE CALIBRATION FROM A FOLDER
 
@@ -303,12 +312,15 @@ def test_ratio_fault_check_stops_the_calibration(tmp_path, capsys):
 
 @pytest.mark.parametrize("setting", [(5, 2), (5, 1)], ids=["chosen", "edge"])
 def test_caught_in_the_form_check_is_an_escape_everywhere(tmp_path, setting):
+    # Every setting then has an escape and no margin, so the pick moves to code 5 tap 1, whose edge, tap 0, is
+    # checked in a second round.
     found = shmoo_table(tmp_path)
     write_sample_runs(tmp_path / "runs", found, [CORNER, "ss_cold"],
-                      full={**CHECKS, (CORNER, *setting): {"pre": {11: 320.0}}})
+                      full={**CHECKS, (CORNER, *setting): {"pre": {11: 320.0}}, (CORNER, 5, 0): {}})
     assert calibration(tmp_path) == 0
     entry = rcrt.tomllib.loads((tmp_path / "codes.toml").read_text())["corners"][CORNER]
     assert entry["escapes"] == 1 and entry["miss"].startswith("no holding candidate")
+    assert (entry["code"], entry["tap"]) == (5, 1)
     caught = f"seed 11 caught by the write (pre_stress 320 mV) in the full form at code 5 tap {setting[1]}"
     assert caught in entry["miss"]
     text = (tmp_path / "report.md").read_text()
@@ -316,6 +328,16 @@ def test_caught_in_the_form_check_is_an_escape_everywhere(tmp_path, setting):
     assert (f"| tt | 5 | {setting[1]} | {role} | 40 | seed 11 caught by the write (pre_stress 320 mV) | 0 | 1 | "
             "+830.00 (seed 11) |") in text
     assert "- seed 11: flip in the short form, caught in the full form" in text
+    assert "| tt | 5 | 0 | edge | 40 | none | 0 | 0 |" in text
+
+
+def test_moved_pick_without_its_form_check_stops(tmp_path, capsys):
+    found = shmoo_table(tmp_path)
+    write_sample_runs(tmp_path / "runs", found, [CORNER, "ss_cold"],
+                      full={**CHECKS, (CORNER, 5, 2): {"pre": {11: 320.0}}})
+    assert calibration(tmp_path) == 1
+    assert "tt/sound_0_full_1_code_5_tap_0/spec/values.csv: no values file" in capsys.readouterr().err
+    assert nothing_written(tmp_path)
 
 
 def test_form_departure_goes_into_the_codes_file(tmp_path, capsys):

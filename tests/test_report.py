@@ -170,7 +170,7 @@ def test_report_text():
     assert ("| tt | 4 | 1 | chosen | 4 | none | 0 | 1 | +0.00 (seed 1) | +0.00 (seed 1) | +0.00 (seed 1) | "
             "+0.00 (seed 1) | +0.00 (seed 1) | +1800.00 (seed 3) | yes |") in text
     assert "| tt | 4 | 0 | edge | 4 | none | 0 | 0 |" in text
-    assert "The second pick kept every corner at the setting checked as chosen." in text
+    assert "The pick after the form check kept every corner at the setting checked first." in text
     assert "### tt, code 4 tap 1 (chosen)" in text and "### tt, code 4 tap 0 (edge)" in text
     assert "- seed 3: flip in the short form, no flip in the full form" in text
     assert "- weak_flip off the rails in 4 of 4 samples, the largest difference +1800.00 mV at seed 3" in text
@@ -183,14 +183,29 @@ def test_report_text():
     assert text.endswith("## Shmoo runs without figures\n\nnone\n")
 
 
-@pytest.mark.parametrize("checked, words", [((4, 3), "the edge of the form check"),
-                                            ((4, 1), "which the form check did not run")])
-def test_report_of_a_moved_pick(checked, words):
+@pytest.mark.parametrize("flipped, words", [
+    (3, "weak seed 10001: no flip (-900 mV); weak seed 10002: no flip (-900 mV); weak seed 10003: no flip (-900 mV) |"),
+    (4, "weak seed 10003: no flip (-900 mV); and 1 more weak |")])
+def test_fresh_draw_counts_the_failures_it_does_not_name(flipped, words):
     choice, _ = chosen()
-    checks = (form_check(*checked), form_check(*pick.edge_setting(*checked), "edge"))
+    draw = sampled(4, 2, flips={10000 + seed: -900.0 for seed in range(1, flipped + 1)}, count=6, seed=1)
+    lines = report.fresh_table([choice], {(CORNER, 4, 2): pick.Sampled(choice.outcome, draw)})
+    assert lines[2].startswith(f"| tt | 4 | 2 | 10001 to 10006 | {flipped} of 6 | 0 of 6 |")
+    assert lines[2].endswith(words)
+
+
+# the pick is code 4 tap 2, whose edge is tap 1
+@pytest.mark.parametrize("checked, later, words", [
+    ((4, 3), [(4, 1, "edge")], "whose setting and edge the form check ran"),
+    ((4, 3), [], "which the form check did not run whole"),
+    ((4, 1), [], "which the form check did not run whole")])
+def test_report_of_a_moved_pick(checked, later, words):
+    choice, _ = chosen()
+    checks = (form_check(*checked), form_check(*pick.edge_setting(*checked), "edge"),
+              *(form_check(code, tap, role) for code, tap, role in later))
     lines = report.form_check_tables([choice], {CORNER: checks})
-    assert f"- tt: the second pick moved the setting from code 4 tap {checked[1]} to code 4 tap 2, {words}." in lines
-    assert "The second pick kept every corner at the setting checked as chosen." not in lines
+    assert f"- tt: the pick moved from code 4 tap {checked[1]} to code 4 tap 2, {words}." in lines
+    assert "The pick after the form check kept every corner at the setting checked first." not in lines
     assert "- weak_flip off the rails in 4 of 4 samples, the largest difference +0.00 mV at seed 1" in lines
 
 

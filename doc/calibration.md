@@ -29,10 +29,11 @@ run on the extracted column at every candidate and at the neighbouring taps that
 5. A form check follows at every corner. The 40 weak samples of the chosen setting and of its weak-side edge (the
    next shorter tap, or at tap 0 the next lower code at tap 3) run once in the full form (`--at sound=0 --at
    full=1`) and once in the weak short form (`--at sound=0 --at full=0`). A sample caught by the write in the full
-   form is an escape at every setting of its corner, and the pick is made again. pre_stress and the four bitline
-   figures of every sample must agree within 2 mV between the forms. A departure or a changed outcome goes into
-   the corner's miss reason, because sign-off's weak samples there would rest on a form that does not match the
-   full sequence.
+   form is an escape at every setting of its corner, and the pick is made again. Where that moves the pick, the
+   check runs at the new setting and its edge too, until every corner's pick has been checked. pre_stress and the
+   four bitline figures of every sample must agree within 2 mV between the forms. A departure or a changed outcome
+   goes into the corner's miss reason, because sign-off's weak samples there would rest on a form that does not
+   match the full sequence.
 6. A corner without a holding candidate goes on the miss list. Its setting is chosen among the settings run with no
    overkill, no upset and no error, by the fewest escapes, then as in step 4, because good_held is a met row and a
    miss must never trade it for weak_detected_mc. Only where no setting is free of overkill does the fewest overkill
@@ -51,11 +52,13 @@ it is reported and gates nothing.
 
 ## Report
 
-The tables below are `calibration/report.md` as `make calibrate WORKERS=7` wrote it on the tree of commit 234cd82
-(`python3 -m buds.calibrate --from-table calibration/shmoo.csv --workers 7 --fresh-samples 200 --fresh-seed 1`),
-from the shmoo that `make shmoo WORKERS=6` wrote with the same full form and sound form (the shmoo runs no weak
-sample). The levels are those of the nominal weak run. `calibration/candidates.csv` holds the same counts, margins
-and seeds for every setting run.
+The tables below come from the runs of `make calibrate WORKERS=7` on the tree of commit 234cd82 (`python3 -m
+buds.calibrate --from-table calibration/shmoo.csv --workers 7 --fresh-samples 200 --fresh-seed 1`), from the shmoo
+that `make shmoo WORKERS=6` wrote with the same full form and sound form (the shmoo runs no weak sample). The
+committed files were written again from the same runs with `--from-runs` after the form check learned to run again
+at a moved pick. The settings, counts and figures stayed the same, and only the report's wording changed. The
+levels are those of the nominal weak run. `calibration/candidates.csv` holds the same counts, margins and seeds for
+every setting run.
 
 | corner | code | tap | RWL0 width (ps) | BL / BLB after pulse (mV) | BL / BLB end of stress (mV) | escapes | overkill | weak-side margin (taps) | sound-side margin (taps) | result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -142,8 +145,8 @@ and sound, a score that gates nothing:
 | fs_cold | 5 | 1 | 1 of 200 | 0 of 200 | 0 | 399 of 400 | 10053 (-609) |
 
 The rate at ss_cold (3% against 1 of 40 in sign-off's samples) says that the miss there is not one unlucky
-sample. The escaping samples were read from the fresh draw's values (`build/calibrate/C/seed_1_code_K_tap_T`),
-because the report names the first three only.
+sample. The report names the first three escaping samples and counts the rest. The others were read from the fresh
+draw's values (`build/calibrate/C/seed_1_code_K_tap_T`).
 
 The first fresh draw, with the weak short form of the same tree before its CUT's QB was held by `.ic`, reported
 ss_cold sample 10023 and fs_cold sample 10098 as caught by the write. Their operating point had settled with Q
