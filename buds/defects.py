@@ -65,11 +65,13 @@ class Access:
 
 @dataclass(frozen=True)
 class BitlineLoad:
-    """The access devices and wire of each bitline, keyed by deck net, and the SPICE lines of the missing rows."""
+    """The access devices and wire of each bitline, keyed by deck net, and the SPICE lines of the missing rows.
+    wire_ff_per_row holds each bitline's whole wire, between_ff_per_row the part of it between the two."""
     rows: int
     drawn_rows: int
     access: dict
     wire_ff_per_row: dict
+    between_ff_per_row: float
     lines: tuple
 
     @property
@@ -274,7 +276,7 @@ def bitline_load(netlist, rows, cut="xcell0", wordline="WL0", nets=("bl", "blb")
                  cell="rcrt_column", drawn_rows=16):
     """The access devices and wire per row of both bitlines, read from the extraction of a column of drawn_rows,
     and the lines that load each deck bitline with the rows up to `rows`: off access devices, half over a stored 0
-    and half over a 1, and the wire."""
+    and half over a 1, and each bitline's own wire."""
     if isinstance(rows, bool) or not isinstance(rows, int) or rows % 2 or rows <= drawn_rows:
         raise ValueError(f"rows must be an even whole number above the {drawn_rows} drawn, not {rows!r}")
     if (rows - drawn_rows) % 2:
@@ -291,21 +293,21 @@ def bitline_load(netlist, rows, cut="xcell0", wordline="WL0", nets=("bl", "blb")
         farads = sum(spice_value(value) for one, other, value in cards
                      if bitline in (one, other) and ROW_NET.match(other if one == bitline else one))
         wire[net] = 1e15 * farads / drawn_rows
+    between_ff = 1e15 * sum(spice_value(value) for one, other, value in cards
+                            if sorted((one, other)) == sorted(BITLINES)) / drawn_rows
 
-    # Both bitlines take the mean per row. The drawn column routes BL over VSS at its periphery end (7.3 fF against
-    # 2.2 fF on BLB), which a taller column carries once, while its rows are mirror images.
-    mean_ff = sum(wire.values()) / len(wire)
-    wire = {net: mean_ff for net in wire}
-
-    # off access devices and wire
+    # Each bitline keeps its own wire per row. The part of it that is the card between the two bitlines is a
+    # capacitor between them, and the rest goes to ground.
     for net, device in access.items():
         size = (f"w={number(device.w_um)} l={number(device.l_um)} "
                 f"ad={number(device.bitline_area_um2)} pd={number(device.bitline_perimeter_um)} "
                 f"as={number(device.storage_area_um2)} ps={number(device.storage_perimeter_um)}")
         for stored, source in (("zero", "0"), ("one", supply)):
             load.append(f"xload_{net}_{stored} {net} 0 {source} 0 {device.model} {size} m={missing // 2}")
-        load.append(f"cload_{net}_wire {net} 0 {1e-15 * missing * mean_ff:.6g}")
-    return BitlineLoad(rows, drawn_rows, access, wire, tuple(load))
+        load.append(f"cload_{net}_wire {net} 0 {1e-15 * missing * (wire[net] - between_ff):.6g}")
+    if between_ff:
+        load.append(f"cload_between {' '.join(nets)} {1e-15 * missing * between_ff:.6g}")
+    return BitlineLoad(rows, drawn_rows, access, wire, between_ff, tuple(load))
 
 
 def estimate_bitline_ff(load, rows):

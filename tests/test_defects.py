@@ -134,15 +134,33 @@ def test_load_with_the_bitline_on_the_source_and_the_drain():
     assert load.lines == (
         "xload_bl_zero bl 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.45 l=0.355 ad=0.11925 pd=1.43 as=0.17263 ps=1.395 m=4",
         "xload_bl_one bl 0 vdd 0 sky130_fd_pr__nfet_01v8_lvt w=0.45 l=0.355 ad=0.11925 pd=1.43 as=0.17263 ps=1.395 m=4",
-        "cload_bl_wire bl 0 2.3e-15",
+        "cload_bl_wire bl 0 2.092e-15",
         "xload_blb_zero blb 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.45 l=0.355 ad=0.11925 pd=1.43 as=0.17263 ps=1.395 "
         "m=4",
         "xload_blb_one blb 0 vdd 0 sky130_fd_pr__nfet_01v8_lvt w=0.45 l=0.355 ad=0.11925 pd=1.43 as=0.17263 ps=1.395 "
         "m=4",
-        "cload_blb_wire blb 0 2.3e-15")
+        "cload_blb_wire blb 0 2.06e-15",
+        "cload_between bl blb 2.24e-16")
     assert load.access["bl"].name == "X5" and load.access["blb"].name == "X6"
-    # 0.2895 fF on BL and 0.2855 fF on BLB, and each takes the mean
-    assert load.wire_ff_per_row == {"bl": pytest.approx(0.2875), "blb": pytest.approx(0.2875)}
+    # 0.2895 fF on BL and 0.2855 fF on BLB, of which 0.028 fF lies between the two
+    assert load.wire_ff_per_row == {"bl": pytest.approx(0.2895), "blb": pytest.approx(0.2855)}
+    assert load.between_ff_per_row == pytest.approx(0.028)
+
+
+@pytest.mark.parametrize("heavier, lighter, difference_ff", [("bl", "blb", 0.204), ("blb", "bl", 0.196)])
+def test_each_bitline_keeps_its_own_wire(heavier, lighter, difference_ff):
+    """0.4 fF more to VSS over the two drawn rows makes one bitline 0.2 fF a row heavier, and only that one."""
+    netlist = case("q_drain").replace(".ends rcrt_column", f"Cw9 {heavier.upper()} VSS 4e-16\n.ends rcrt_column", 1)
+    load = defects.bitline_load(netlist, 10, drawn_rows=2)
+    assert load.wire_ff_per_row[heavier] - load.wire_ff_per_row[lighter] == pytest.approx(difference_ff)
+    wire = {line.split()[1]: float(line.split()[3]) for line in load.lines if line.split()[0].endswith("_wire")}
+    assert wire[heavier] - wire[lighter] == pytest.approx(8e-15 * difference_ff)
+
+
+def test_load_without_a_card_between_the_bitlines():
+    load = defects.bitline_load(case("q_drain").replace("Cw0 BL BLB 5.6e-17\n", "", 1), 10, drawn_rows=2)
+    assert load.between_ff_per_row == 0
+    assert not [line for line in load.lines if line.startswith("cload_between")]
 
 
 def test_load_in_upper_case_with_deck_names():
@@ -151,7 +169,8 @@ def test_load_in_upper_case_with_deck_names():
     assert load.lines[1].startswith("xload_bit_one bit 0 vcc 0 ")
     assert fields(load.lines[1]) == {"w": "0.45", "l": "0.355", "ad": "0.11925", "pd": "1.43", "as": "0.17263",
                                      "ps": "1.395", "m": "1"}
-    assert load.lines[5] == "cload_bitb_wire bitb 0 5.75e-16"
+    assert load.lines[5] == "cload_bitb_wire bitb 0 5.15e-16"
+    assert load.lines[6] == "cload_between bit bitb 5.6e-17"
 
 
 @pytest.mark.parametrize("name, message", [
@@ -203,8 +222,8 @@ def test_load_of_every_extracted_row(extraction):
 def test_estimate_by_hand():
     load = defects.bitline_load(case("q_drain"), 10, drawn_rows=2)
     per_row = 0.79 * 0.11925 + 0.01 * 1.43 + 0.24 * 0.45
-    assert defects.estimate_bitline_ff(load, 10) == {"bl": pytest.approx(10 * (per_row + 0.2875)),
-                                                     "blb": pytest.approx(10 * (per_row + 0.2875))}
+    assert defects.estimate_bitline_ff(load, 10) == {"bl": pytest.approx(10 * (per_row + 0.2895)),
+                                                     "blb": pytest.approx(10 * (per_row + 0.2855))}
 
 
 def test_estimate_of_the_extraction(extraction):

@@ -505,6 +505,24 @@ def test_inverse_pass_stresses_the_qb_side(tmp_path, extraction):
     assert rcrt.outcome(hold[0]) == "pass" and rcrt.outcome(hold[1]) == "fail"
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the VSS strap runs at minimum spacing beside BL, which then carries 0.23 fF a row more "
+                          "than BLB, and the low BLB acts as a weak write on the sound CUT in the inverse pass")
+@pytest.mark.parametrize("corner_name, seed", [("ss_cold", None), ("sf_hot", 24), ("sf_hot", 35)])
+def test_sound_cut_holds_with_each_bitline_on_its_own_wire(tmp_path, extraction, corner_name, seed):
+    """The sound CUT at code 4 tap 3 and the committed times holds in both passes, nominal at ss_cold and in
+    sign-off's samples 24 and 35 at sf_hot, with each bitline loaded by its own wire per row."""
+    corner = corners.get(corner_name)
+    path = tmp_path / "header.spice"
+    path.write_text("\n".join(corners.model_lines(corner, seed=seed)) + "\n")
+    times, _ = rcrt.read_codes(rcrt.CODES_FILE)
+    setting = rcrt.Setting(4, 3, times)
+    result = rcrt.simulate(setting, path, extraction, tmp_path, corner.vdd, 128, 1e7, weak=False,
+                           form=rcrt.SOUND_SHORT)
+    found = rcrt.figures(result.values, setting, True, corner.vdd)
+    assert found["good_hold"] >= rcrt.BAR_MV, f"BL {found['bl_level']:.1f} mV, BLB {found['blb_level']:.1f} mV"
+
+
 def test_one_corner_missing_keeps_the_others(tmp_path):
     """D1: a corner recorded as a miss runs its nearest setting and prints every figure, and the other corners keep
     theirs."""
