@@ -206,7 +206,32 @@ def test_load_of_the_extraction(extraction):
         assert float(wire.split()[3]) == pytest.approx(112e-15 * load.wire_ff_per_row[net], rel=1e-5)
 
     # BL on the access device's source, BLB on its drain
-    assert load.access["bl"].name == "X80" and load.access["blb"].name == "X272"
+    assert load.access["bl"].name == "X72" and load.access["blb"].name == "X270"
+
+
+def ratio_group_wire():
+    """{bitline: fF a row} of every capacitor card on each bitline of the extracted ratio8, over its eight rows."""
+    path = sizing.ROOT / "build" / "extracted" / "ratio8.spice"
+    if not path.is_file():
+        pytest.fail(f"no {path}; run make extract")
+    lines = path.read_text().splitlines(keepends=True)
+    cards = defects.capacitors(lines, *defects.subcircuit(lines, "ratio8"))
+    return {net: 1e15 * sum(defects.spice_value(value) for one, other, value in cards if net in (one, other)) / 8
+            for net in defects.BITLINES}
+
+
+def test_wire_per_row_against_the_ratio_group(extraction):
+    """The bench reads the wire per row from the column, whose rows have the one-shot, the drivers and the
+    precharge beside them; ratio8 has eight rows and nothing else. Each bitline agrees within 5%."""
+    load = defects.bitline_load(extraction, 128)
+    for net, femtofarads in ratio_group_wire().items():
+        assert load.wire_ff_per_row[net] == pytest.approx(femtofarads, rel=0.05), net
+
+
+def test_bitlines_carry_the_same_wire_per_row():
+    """No strap or neighbour runs beside one bitline only: in ratio8 the two differ by under 0.05 fF a row."""
+    wire = ratio_group_wire()
+    assert abs(wire["bl"] - wire["blb"]) < 0.05, wire
 
 
 def test_load_of_every_extracted_row(extraction):

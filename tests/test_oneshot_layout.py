@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from buds import blocks, sizing
-from buds.layout import oneshot, rcrt_column, rowcell, rwl_driver
+from buds.layout import oneshot, rcrt_column, rowcell, rwl_driver, tiling
 from buds.layout import primitives as prim
 from buds.layout.rules import RuleError, nm
 from layout_shapes import changed, labelled_shape, labels, shapes
@@ -103,14 +103,14 @@ def test_column_joins_the_pulse_line(column, edges):
     width = layout.cell("bitcell").bbox().width()
     driver_line = rwl_driver.ports()["PULSEB"][1]
     seam = blocks.ROWS * edges.height
-    x = width + driver_line.center().x
+    x = width + tiling.CLEARANCE + driver_line.center().x
     met2 = region(top, "met2")
     below = db.Region(db.Box(x, seam - 10, x + 1, seam - 9))
     above = db.Region(db.Box(x, seam + 9, x + 1, seam + 10))
     joined = [piece for piece in met2.each() if not (db.Region(piece) & below).is_empty()]
     assert len(joined) == 1 and not (db.Region(joined[0]) & above).is_empty()
     placed, = [inst for inst in top.each_inst() if inst.cell.name == oneshot.TOP]
-    assert placed.trans.disp == db.Vector(width, 0)
+    assert placed.trans.disp == db.Vector(width + tiling.CLEARANCE, 0)
 
 
 def test_column_labels_the_inputs_not_the_pulse(column):

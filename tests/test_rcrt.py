@@ -505,9 +505,6 @@ def test_inverse_pass_stresses_the_qb_side(tmp_path, extraction):
     assert rcrt.outcome(hold[0]) == "pass" and rcrt.outcome(hold[1]) == "fail"
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the VSS strap runs at minimum spacing beside BL, which then carries 0.23 fF a row more "
-                          "than BLB, and the low BLB acts as a weak write on the sound CUT in the inverse pass")
 @pytest.mark.parametrize("corner_name, seed", [("ss_cold", None), ("sf_hot", 24), ("sf_hot", 35)])
 def test_sound_cut_holds_with_each_bitline_on_its_own_wire(tmp_path, extraction, corner_name, seed):
     """The sound CUT at code 4 tap 3 and the committed times holds in both passes, nominal at ss_cold and in

@@ -212,7 +212,7 @@ def test_straps_keep_clear_of_the_bitlines(drawn):
     placed = tiling.grid(footprint, 2)
     straps = tiling.strap(top, footprint, cell, placed)
     nearest = max(line.right for line in straps.lines.values())
-    assert footprint.bitlines["BL"].left - nearest >= nm("m2.2")
+    assert footprint.bitlines["BL"].left - nearest >= tiling.CLEARANCE
     lines = sorted(straps.lines.values(), key=lambda line: line.left)
     assert lines[1].left - lines[0].right >= nm("m2.2")
 
@@ -283,12 +283,27 @@ def test_rcrt_column_drivers_follow_the_ratio_rows():
     assert rows == list(range(blocks.ROWS, 2 * blocks.ROWS))
     for inst in drivers:
         row = inst.bbox().bottom // footprint.height
-        assert inst.bbox().left == footprint.width
+        assert inst.bbox().left == footprint.width + tiling.CLEARANCE
         assert inst.trans.is_mirror() == (row % 2 == 1)
     ratio, = [inst.trans for inst in top.each_inst() if inst.cell.name == ratio8.TOP]
     assert ratio.disp == db.Vector(0, blocks.ROWS * footprint.height)
     pair, = [inst for inst in top.each_inst() if inst.cell.name == "precharge"]
     assert pair.bbox().top == 0
+
+
+@pytest.mark.parametrize("module", [ratio8, rcrt_column])
+def test_other_metal_keeps_clear_of_the_bitlines(module):
+    """Beside the rows, no met2 but the bitlines' own comes within CLEARANCE of BL or BLB."""
+    layout, top = module.draw(sizing.load())
+    footprint = tiling.footprint(layout.cell(bitcell.TOP))
+    placed = tiling.grid(footprint, 2 * blocks.ROWS if module is rcrt_column else blocks.ROWS)
+    lines = [tiling.column_line(footprint, placed, 0, name) for name in tiling.BITLINES]
+    band = db.Region(db.Box(top.bbox().left, 0, top.bbox().right, lines[0].top))
+    metal2 = flat(top, "met2") & band
+    others = metal2 - metal2.interacting(db.Region(lines))
+    for line in lines:
+        near = others & db.Region(line.enlarged(tiling.CLEARANCE - 1, 0))
+        assert near.is_empty(), f"{line}: {list(near.each())[:3]}"
 
 
 def test_label_lookup_needs_the_label():

@@ -32,6 +32,8 @@ def draw(chosen, layout=None):
     layout, pair = precharge.draw(layout, chosen=chosen)
     layout, shot = oneshot.draw(layout, chosen=chosen)
     width, height = footprint.width, footprint.height
+    # The drivers and the one-shot stand CLEARANCE right of the column's cells, joined to them by their rails.
+    right = width + tiling.CLEARANCE
     top = layout.create_cell(TOP)
 
     # COLUMN CELLS AND RATIO GROUP
@@ -48,9 +50,9 @@ def draw(chosen, layout=None):
     for index in range(blocks.ROWS):
         row = blocks.ROWS + index
         if row % 2:
-            trans = db.Trans(db.Trans.M0, db.Vector(width - driver_box.left, (row + 1) * height))
+            trans = db.Trans(db.Trans.M0, db.Vector(right - driver_box.left, (row + 1) * height))
         else:
-            trans = db.Trans(db.Trans.R0, db.Vector(width - driver_box.left, row * height))
+            trans = db.Trans(db.Trans.R0, db.Vector(right - driver_box.left, row * height))
         top.insert(db.CellInstArray(driver.cell_index(), trans))
         drivers.append(trans)
 
@@ -59,10 +61,25 @@ def draw(chosen, layout=None):
     shot_box = shot.bbox()
     if (shot_box.left, shot_box.bottom, shot_box.top) != (0, 0, blocks.ROWS * height):
         raise RuleError(f"the one-shot spans {shot_box}, not the {blocks.ROWS} column rows")
-    shot_trans = db.Trans(db.Vector(width, 0))
+    shot_trans = db.Trans(db.Vector(right, 0))
     top.insert(db.CellInstArray(shot.cell_index(), shot_trans))
     pulse_joint(shot_trans * tiling.port_shapes(shot, "met2")["PULSEB"],
                 drivers[0] * tiling.port_shapes(driver, "met2")["PULSEB"])
+
+    # RAIL BRIDGES
+    # Every row's supply rails cross the clearance, and so does each ratio row's wordline from its driver.
+    bridges = db.Region()
+    for row in range(2 * blocks.ROWS):
+        if row % 2:
+            trans = db.Trans(db.Trans.M0, db.Vector(0, (row + 1) * height))
+        else:
+            trans = db.Trans(db.Vector(0, row * height))
+        for name in ("VSS", "VDD", "WL") if row >= blocks.ROWS else ("VSS", "VDD"):
+            rail = trans * footprint.rails[name]
+            bridges.insert(db.Box(width, rail.bottom, right, rail.top))
+    for bridge in bridges.merged().each():
+        box = bridge.bbox()
+        prim.wire(top, "met1", box.left, box.bottom, box.right, box.top)
 
     # PRECHARGE
     pair_box = pair.bbox()

@@ -14,6 +14,10 @@ BITLINES = ("BL", "BLB")
 SUPPLIES = ("VSS", "VDD")  # nearest the cells first
 
 STRAP_WIDTH = 400
+# Other metal of a block keeps this far from its bitlines' met2, so that a strap or a neighbouring cell adds little
+# to one bitline alone: the extracted ratio8 gives BL 0.223 fF a row to VSS and BLB 0.221. Magic extracts sidewall
+# coupling out to 8 um, so the coupling is small, not absent.
+CLEARANCE = 2500
 
 
 @dataclass(frozen=True)
@@ -165,7 +169,7 @@ def strap(top, footprint, cell, placed, extra=None):
     """Vertical met2 straps left of the placed cells, one per supply, joined to every rail piece by vias.
 
     Each rail piece is extended left to the straps in met1. extra adds {supply: [met1 boxes]} of other
-    cells whose rails are to be strapped too. The straps keep m2.2 from the placed cells' met2.
+    cells whose rails are to be strapped too. The straps keep CLEARANCE from the placed cells' met2.
     """
     cell_met2 = cell.bbox(prim.layer_index(cell.layout(), "met2"))
     met2_left = min((one.trans * cell_met2).left for one in placed)
@@ -173,7 +177,7 @@ def strap(top, footprint, cell, placed, extra=None):
     bottom = min(piece.bottom for boxes in pieces.values() for piece in boxes)
     top_edge = max(piece.top for boxes in pieces.values() for piece in boxes)
 
-    lines, right = {}, snap(met2_left - nm("m2.2"))
+    lines, right = {}, snap(met2_left - CLEARANCE)
     for name in SUPPLIES:
         lines[name] = prim.wire(top, "met2", right - STRAP_WIDTH, bottom, right, top_edge).pin("wire")
         right = lines[name].left - nm("m2.2")
