@@ -338,8 +338,9 @@ def main(argv=sys.argv[1:]):
             entries = report.codes_entries(options.codes, times, choices, order)
             codes = report.codes_text(times, entries, command)
             report.checked_codes(options.codes, codes)
-            patches = {name: report.fault_patch(name, codes) for name in report.FAULT_NAMES}
-            report.check_faults(codes, fault_table(table, names, options))
+            faulted = fault_table(table, names, options)
+            report.check_faults(codes, faulted)
+            patches = {name: report.fault_patch(name, codes, faulted) for name in report.FAULT_NAMES}
 
             if options.fresh_samples:
                 jobs = [(choice.corner, *choice.setting) for choice in choices]

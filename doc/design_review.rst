@@ -806,3 +806,60 @@ mismatch sample follows its index, so the full and the short form draw the same 
 before the stress does not depend on the tap, dropping the probe from the inverse pass changes none of its
 figures, the pulse width does not move with the shorter short forms, and a measure on a vector that is not saved
 fails.
+
+Review of the bitline wire change
+---------------------------------
+
+Before the mend of W0 was built further, one reviewer who had no part in it was given the requirements, the plan
+and the change (each bitline's own wire, 2.5 um of clearance around the bitlines), and extracted small layouts of
+its own with Magic; it ran no ngspice deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W0
+     - Each bitline on its own wire: BL carried 0.23 fF a row more than BLB (VSS strap beside it), and the sound
+       CUT flipped at ss_cold, code 4 tap 3, inverse pass.
+     - serious
+     - Straps and periphery keep 2.5 um from the bitlines.
+     - ``tests/test_rcrt.py::test_sound_cut_holds_with_each_bitline_on_its_own_wire``
+   * - W1
+     - The bench's 16-row quotient holds what a column carries once, so it puts 0.049 fF a row more on BL than on
+       BLB where a plain column has 0.028 (the reviewer's hand estimate: about 16 mV of bitline split at ss_cold).
+     - medium
+     - Not changed in the bench, which sees only the extracted rcrt_column. A plain column's wire was measured as
+       the difference of 16 and 8 rows (BL 0.497, BLB 0.469 fF a row). The surplus lies on BL, which makes the
+       bench harder on both the weak and the sound side.
+     - ``doc/detection.md`` (Bitline load) and
+       ``tests/test_defects.py::test_wire_per_row_against_the_ratio_group`` (within 5% of ratio8 on each bitline).
+   * - W2
+     - A swap of BL and BLB in the reading would change the sign of the split and leave c_bitline_ff, the total,
+       unchanged.
+     - medium
+     - Each bitline is compared with its own figure: a swapped reading is 7% off ratio8 on BL. The bench does not
+       print BLB's capacitance.
+     - ``tests/test_defects.py``: ``test_each_bitline_keeps_its_own_wire`` (unequal values in both orders) and
+       ``test_wire_per_row_against_the_ratio_group``.
+   * - W3
+     - The clearance was said to lie past the reach of Magic's sidewall extraction, whose halo is 8 um. PULSEB and
+       SEL0B, 2.8 um from BLB, still couple 0.29 and 0.17 fF to it.
+     - low
+     - The comment in ``buds/layout/tiling.py`` and ``doc/detection.md`` say that the coupling is small, not
+       absent.
+     - ``tests/test_defects.py::test_bitlines_carry_the_same_wire_per_row`` (ratio8's bitlines within 0.05 fF a
+       row; the reviewer proposed 0.01, which the strap-side rail pieces' 0.028 would fail).
+   * - W4
+     - The two fault patches on the codes file would not apply after a new calibration.
+     - low
+     - The calibration writes both patches again from the codes file it writes.
+     - The faults group of ``signoff run`` (code_too_low and ratio_overwritten).
+
+Cases that held: 2.5 um of met1 bridge adds 1 to 2.2 ohm, under 1 mV at a ratio row's 0.37 mA on the tile; a
+floating met2 fill 0.5 um from BL leaves its wire unchanged, while fill tied to a supply would add 30% on that
+side; the 128-row met2 bitline settles in about 18 ps.

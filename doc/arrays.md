@@ -4,7 +4,7 @@ The ratio group, the 8x8 array and the RCRT column are all tiled from the signed
 Rows alternate between the cell and its mirror in y, so neighbouring rows share a VDD or a VSS rail, and every
 block has an even row count, so it starts and ends on a VSS edge. The array mirrors its odd columns in x. Each pair
 of rows has its own met1 rail pieces, so two met2 straps (VSS next to the cells, VDD outside it) run down the left
-side of every block, and every rail piece is extended to them in met1 with vias. The placement and the straps are
+side of every block, 2.5 um clear of the cells' met2, and every rail piece is extended to them in met1 with vias. The placement and the straps are
 in `buds/layout/tiling.py`, which reads the pitch, the rails and the bitlines from the bitcell's labelled shapes.
 
 The schematics are written by `python3 -m buds.drawing` from the port lists and device sizes in `buds/blocks.py`,
@@ -36,9 +36,11 @@ sixteen bitlines (met2), the eight wordlines (met1) and the supply straps (met2)
 ![rcrt_column layout](rcrt_column.png)
 
 `rcrt_column` holds sixteen rows on one bitline pair. The eight column cells (WL0 to WL7) sit at the bottom and the
-ratio group above them. The precharge pair is placed under row 0, and one ratio wordline driver is placed against
-the right edge of each ratio row, mirrored with its row. The one-shot (`doc/oneshot.md`) sits to the right of the
-column cells, and its PULSEB line meets the drivers' PULSEB line by abutment.
+ratio group above them. The precharge pair is placed under row 0, and one ratio wordline driver stands 2.5 um right
+of each ratio row, mirrored with its row. The one-shot (`doc/oneshot.md`) stands the same distance right of the
+column cells, and its PULSEB line meets the drivers' PULSEB line by abutment. met1 bridges carry every row's VSS and
+VDD rails across the gap, and each ratio row's wordline from its driver, so that no other metal runs beside BLB
+(`doc/detection.md`, Bitline load).
 
 | port | layer | function |
 | --- | --- | --- |
@@ -94,13 +96,16 @@ must be at least 13 ns (`doc/design_review.rst`, B2).
 | block | size (um) | area (um2) |
 | --- | --- | --- |
 | rwl_driver | 4.035 x 2.730 | 11.02 |
-| ratio8 | 4.140 x 21.840 | 90.42 |
-| array8x8 | 26.470 x 21.840 | 578.11 |
+| ratio8 | 6.500 x 21.840 | 141.96 |
+| array8x8 | 28.830 x 21.840 | 629.65 |
 | oneshot | 10.730 x 21.840 | 234.34 |
-| rcrt_column | 14.870 x 45.450 | 675.84 |
+| rcrt_column | 19.730 x 45.450 | 896.73 |
 
-The areas come from `signoff run signoff/sram6t.toml` at commit 98be6e8, in which DRC, LVS and extraction passed
-for all six cells. The one-shot sets the column's width.
+The areas come from `signoff run signoff/sram6t.toml --only drc,lvs,pex` on the tree of commit 0a59160, in which
+DRC, LVS and extraction passed for all six cells. The one-shot sets the column's width. The supply straps of ratio8,
+array8x8 and rcrt_column keep 2.5 um from the bitlines, and so do the one-shot and the drivers in rcrt_column
+(`doc/detection.md`, Bitline load), which adds 2.36 um to the width of each of the three blocks and 2.5 um more to
+rcrt_column's.
 
 ## Pattern test
 
@@ -154,5 +159,5 @@ the same as before, whose run took 12.7 CPU seconds in the same comparison at co
 
 - Each row is read once a pattern, so a read that disturbs a cell after the sample is not seen by the bench.
 - The pattern test runs without mismatch.
-- The supply straps are on the left side only, so the far column of the array is fed along 25.5 um of met1 rail.
+- The supply straps are on the left side only, so the far column of the array is fed along 27.9 um of met1 rail.
 - The bench's wordline and data sources have 10 ps edges.

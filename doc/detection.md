@@ -44,23 +44,48 @@ pulse always comes from the drawn one-shot.
 
 The drawn column has 16 rows. The bench adds the other 112 rows of a 128-row bitline as two off access devices of
 the kit model per bitline, with the extracted W, L and bitline-side AD and PD, one with its source at 0 V and one at
-VDD, each with m = 56, and 112 rows of wire. The wire per row is the bitline's capacitor cards to the nets that every
-row has (supplies, the other bitline, wordlines and cell nets) over 16 rows, averaged over BL and BLB, which gives
-0.572 fF. The drawn column runs BL over VSS at its periphery end (7.3 fF against 2.2 fF on BLB), and with a separate
-figure per bitline BLB fell 180 mV below BL at code 4 at ss_cold. Coupling to the one-shot and driver nets is left
-out, because a taller column carries it once.
+VDD, each with m = 56, and 112 rows of wire. Each bitline takes its own wire per row: its capacitor cards to the
+nets that every row has (supplies, the other bitline, wordlines and cell nets) over the 16 rows. The share of the
+card between BL and BLB is a capacitor between the two bitlines, and the rest goes to ground. Coupling to the
+one-shot and driver nets is left out, because a taller column carries it once.
+
+No metal runs beside one bitline alone. The met2 supply straps keep 2.5 um (`tiling.CLEARANCE`) from the cells'
+met2, and in `rcrt_column` the one-shot and the ratio wordline drivers stand 2.5 um right of the column's cells,
+joined to them by met1 bridges of the rails and of the ratio wordlines. The wire per row, in fF:
+
+| extraction | BL | BLB | BL to VSS | BLB to VSS | between the two |
+| --- | --- | --- | --- | --- | --- |
+| rcrt_column over its 16 rows, as the bench reads it | 0.514 | 0.465 | 0.229 | 0.169 | 0.057 |
+| ratio8 over its 8 rows | 0.499 | 0.472 | 0.223 | 0.221 | 0.056 |
+| columns of 16 and 8 rows, the difference over 8 | 0.497 | 0.469 | 0.220 | 0.218 | 0.056 |
+
+- The last row is the true wire of a row, free of what a column carries once. It comes from two columns drawn as
+  ratio8 is, with 8 and 16 rows, extracted with Magic's own `extract` and `ext2spice` (C only, flat), a method that
+  gives the project's ratio8 extraction to the last digit.
+- BL carries 0.028 fF a row more than BLB in a plain column, its coupling to the met1 rail pieces that run left to
+  the straps. The bench reads 0.049, because the column's precharge, one-shot and drivers shift its quotient (BLB
+  couples 0.04 fF a row to the one-shot and driver nets, which the bench leaves out). The extra 0.021 fF a row, 2.4
+  fF over 112 rows, lies on BL. In the code pass it leaves BL higher, so a weak CUT escapes sooner, and in the
+  inverse pass it keeps BL higher beside the stressed BLB, so a sound CUT fails sooner: the bench is the harder on
+  both sides.
+- Magic extracts sidewall coupling out to 8 um, so the clearance makes the coupling small, not absent: the one-shot's
+  PULSEB and SEL0B lines, 2.8 um from BLB, couple 0.29 and 0.17 fF to it in the drawn column.
+- `tests/test_defects.py` holds the column's wire per row within 5% of ratio8's on each bitline, and ratio8's two
+  bitlines within 0.05 fF a row of each other. `tests/test_tiling.py` checks that no other met2 comes within the
+  clearance of either bitline in ratio8 and rcrt_column.
 
 | corner | c_bitline_ff |
 | --- | --- |
-| tt | 114.2 |
-| ss_cold | 117.2 |
-| ff_hot | 112.1 |
-| sf_hot | 110.6 |
-| fs_cold | 119.2 |
+| tt | 104.4 |
+| ss_cold | 107.4 |
+| ff_hot | 102.4 |
+| sf_hot | 100.8 |
+| fs_cold | 109.4 |
 
-The junction-plus-wire estimate (`defects.estimate_bitline_ff`, zero-bias junction and overlap of the access drain
-plus the wire, 128 rows) is 101.0 fF a bitline, and `tests/test_rcrt.py` holds the simulated figure at tt within
-25% of it.
+c_bitline_ff is BL's, from the nominal runs of `calibration/shmoo.csv` (the same at every code and tap within
+0.1 fF). The junction-plus-wire estimate (`defects.estimate_bitline_ff`, zero-bias junction and overlap of the access
+drain plus the wire, 128 rows) is 93.5 fF on BL and 87.3 fF on BLB, and `tests/test_rcrt.py` holds the simulated
+figure at tt within 25% of it.
 
 ## Sequence
 
@@ -110,8 +135,9 @@ tap 2`).
 - Gaps of 1 ns separate the writes, because the ratio drivers' RWLIN path takes about 0.4 ns to let RWL fall at tt.
   With 0.2 ns gaps the ones written after the zeros overwrote them.
 - In the full form the precharge pair charges both bitlines from 0, and both must be within 10 mV of VDD
-  precharge_ns (15 ns) after the hand-over. The pair took 8.3 ns at ss_cold and 4.0 to 7.0 ns at the other corners.
-  A deck with 6 ns fails the check at ss_cold, and one with 13 ns passes (`tests/test_rcrt.py`).
+  precharge_ns (15 ns) after the hand-over. BL, the heavier, took 7.1 ns at ss_cold and 3.4 to 5.9 ns at the other
+  corners, and BLB 0.3 to 0.5 ns less. A deck with 6 ns fails the check at ss_cold, and one with 13 ns passes
+  (`tests/test_rcrt.py`).
 - The check lies at the start of the settle, and the drivers then hold both bitlines at VDD. A low BL couples the
   weak CUT's Q down by about 10 mV, and the open recharges Q meanwhile. With the check just before the stress, Q
   started the stress 2.2 to 2.6 mV above the short form's at every corner, even after a 600 ns settle.
@@ -200,9 +226,9 @@ After the write the weak CUT's Q sits at 656 to 972 mV, the level that the acces
 the open to its DC level with a time constant of about 33 ns (10 MOhm on about 3.3 fF). The settle must bring Q
 within 1 mV of its DC level at every corner, so that the full form starts the stress from the weak short form's
 state. Near the weak-side edge weak_flip moved by 15 to 30 mV per mV of starting Q in our runs, and by about
-220 mV per mV for a sample that ends near 500 mV. We measured Q in the full form at the corners' calibrated settings
-against the DC level of the written weak cell (the operating point of the weak short form, which the end of a 600 ns
-settle matches within 3 uV):
+220 mV per mV for a sample that ends near 500 mV. We measured Q in the full form at the corners' settings of the
+time, on the layout before the bitlines took their clearance (Runs), against the DC level of the written weak cell
+(the operating point of the weak short form, which the end of a 600 ns settle matches within 3 uV):
 
 | corner | DC level of Q (mV) | drop across the open (mV) | time constant (ns) | Q below DC after 200 / 250 / 300 ns (mV) | Q at the stress, full form at 250 ns minus weak short form (mV) |
 | --- | --- | --- | --- | --- | --- |
@@ -249,10 +275,14 @@ tap=0,3 --at sound=0,1 --at stress_ns=5,10,20,50 --at r_open=1e7`, with write 20
 `make shmoo` (`python3 -m buds.calibrate --samples 0`) runs every code 0 to 8 at every tap 0 to 3 at every corner,
 weak and nominal sound CUT, through `signoff sim` on the extracted netlists, so its runs are those of sign-off. It
 writes `calibration/shmoo.csv` (the figures of all 360 runs and the design times they ran at) and `doc/shmoo.png`,
-and prints the nominal pick. The committed table comes from `make shmoo WORKERS=6` on the tree of commit 234cd82,
-with the 250 ns settle and KLU, on an 8-core machine: 288 s, 1,596 CPU seconds. Against the table of commit fe1e755
-(60 ns settle, the earlier sound form and solver) one outcome changed: the weak CUT at fs_cold code 4 tap 3, which
-flipped there, is undecided (-38 mV).
+and prints the nominal pick. The committed table comes from `make shmoo WORKERS=6` on the tree of commit 0a59160,
+on an 8-core machine: 673 s and 3,871 CPU seconds (user and system). Against the table of commit 234cd82, with both
+bitlines on their mean wire and the strap beside BL, the bitlines are about 10 fF lighter and every level lower
+(at code 4 tap 3, BL 233 against 299 mV and BLB 203 against 286 mV at ss_cold). Both edges moved to shorter taps:
+code 4 now flips the weak CUT at every tap at ss_cold (at taps 2 and 3 before) and at taps 1 to 3 at fs_cold (at
+none before), and code 3 flips it at taps 2 and 3 at tt and at tap 3 at sf_hot. The nominal sound CUT fails from
+tap 1 of code 5 at tt (tap 3 before), at every tap of code 5 at sf_hot (taps 2 and 3), from tap 2 of code 5 at
+fs_cold (none) and from tap 2 of code 6 at ff_hot (tap 3).
 
 ![shmoo](shmoo.png)
 
@@ -263,18 +293,16 @@ calibration ran.
 
 ## What failed where
 
-- ss_cold and fs_cold have no holding setting under mismatch (`doc/calibration.md`, Misses). At ss_cold the taps
-  are 915, 968, 991 and 1054 ps, so tap 1 to tap 2 is a step of only 2.4%, against a width spread of 3.3% (one
-  sigma, pulse_spread), and code 5 flips the nominal sound CUT at every tap.
-- Ratio upsets: ss_cold at code 1 (every tap), code 2 and 6 at tap 3 and code 7 (every tap), and sf_hot at code 1
-  tap 3 and code 7 tap 3. No chosen setting or its neighbours upset a cell.
+- Every corner has a setting that holds under sign-off's 40 weak and 40 sound samples (`doc/calibration.md`). fs_cold
+  holds with no margin on either side and ss_cold with none on the sound side.
+- Ratio upsets: ss_cold at codes 1 and 7 (every tap), codes 2 and 6 at taps 1 to 3, sf_hot at codes 1 and 7 at taps 2
+  and 3, and tt and fs_cold at codes 1 and 7 at tap 3. No chosen setting or its neighbours upset a cell.
 - Codes 5 to 8 flip the sound CUT at most taps, because the high BLB lifts its 0 node (What the stress does in the
   plan). Code 4 holds the nominal sound CUT at every tap and corner, so the nominal shmoo says least there, and the
   code 4 settings rest on the sample runs of the calibration.
-- weak_detected_1meg (stretch): with a 1 MOhm open the CUT holds at ss_cold (-854 mV) at code 4 tap 3, the
-  setting chosen for 10 MOhm, and flips at the other four corners (`signoff run --only spec` at commit 234cd82).
-  At the settings of commit 18ca798 it held at tt, sf_hot and fs_cold as well, whose settings were then one tap
-  shorter.
+- weak_detected_1meg (stretch): with a 1 MOhm open the CUT holds at ss_cold (-740 mV) at code 4 tap 2, the setting
+  chosen for 10 MOhm, and flips at the other four corners (`signoff run signoff/sram6t.toml -j 2` on the tree of
+  commit 0a59160 with its calibration).
 
 ## Faults
 
@@ -283,11 +311,11 @@ Two planted faults in `signoff/sram6t.toml` guard the calibrated settings. Each 
 
 | fault | patch | must fail |
 | --- | --- | --- |
-| code_too_low | tt at code 3 instead of 4 (tap 3), where the weak CUT holds at every tap | spec:weak_detected |
-| ratio_overwritten | ss_cold at code 7 tap 1 instead of code 4 tap 3, where the pulse overwrites a ratio cell | spec:ratio_upsets |
+| code_too_low | tt at code 2 instead of 4 (tap 2), the highest lower code whose nominal weak CUT does not flip at that tap (code 3 flips it there) | spec:weak_detected |
+| ratio_overwritten | ss_cold at code 7 tap 1 instead of code 4 tap 2, where the pulse overwrites a ratio cell | spec:ratio_upsets |
 
-The calibration writes both patches from the codes file it writes, and stops where the shmoo shows that a patched
-setting would not fail its row (`buds/report.py`).
+The calibration writes both patches from the codes file it writes and the shmoo, and stops where the shmoo shows
+that a patched setting would not fail its row (`buds/report.py`).
 
 ## Run time
 
@@ -366,6 +394,8 @@ bar (fs_cold code 4 tap 3 sample 22, 540 mV) and by under 1 mV elsewhere. The rc
 | time steps | `BUDS_CODES=FILE python3 -m buds.steps rcrt --workers 5 --folder DIR` |
 | spec check before and after | `taskset -c 0-3 /usr/bin/time -v signoff run signoff/sram6t.toml --only spec` in a clone of 93ac0eb and `taskset -c 4-7 ...` in the tree of 234cd82, at the same time |
 | settle | full form at settle_ns 60, 200, 250, 300 and 600 and the weak short form, nominal, at each corner's setting, through `rcrt.prepare` and `ngspice.run` with V(Q) written out |
+| precharge time | full form, weak CUT, code 4 tap 3, nominal, at each corner on the tree of commit 0a59160, through `rcrt.prepare` and `ngspice.run` with `meas tran t_bl when v(bl)=VDD-0.01 rise=1 td=34.5n` (and BLB) added |
+| wire per row of a plain column | two columns of 8 and 16 rows drawn with `tiling.grid`, `tiling.strap` and the labels as ratio8 draws them, on the tree of commit 0a59160, extracted flat with `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc` (`extract no resistance`, `extract all`, `ext2spice lvs`, `ext2spice cthresh 0`, `ext2spice rthresh infinite`); the same script on `build/gds/ratio8.gds` gives `build/extracted/ratio8.spice`'s BL and BLB totals to the last digit |
 
 FILE is `calibration/codes.toml` of 93ac0eb without the keys that the new reader refuses, with settle_ns = 250
 where the codes file sets the settle. The rows above the spec check ran on trees between 93ac0eb and 234cd82 that
