@@ -45,16 +45,16 @@ Only a last line of SIGNOFF PASS is signed off. What is not met or not built yet
 which CI prints.
 
 CI (`.ci/run`) builds every netlist and layout from source, runs `make test` and `signoff run` whole, and fails when
-either fails. It does not run the sizing search, the shmoo or the calibration. With the 200 weak samples of
-weak_detected_mc, on a clean clone of commit b294974 with an empty HOME, pinned to 2 cores (`taskset`), it took
-22 minutes 3 seconds and 2,475 CPU seconds, 1,120 seconds of it in the spec check. A clean clone of commit 93ac0eb,
-without the weak samples, ran at the same time on two other cores of the same 8-core machine and took 18 minutes
-47 seconds and 2,120 CPU seconds, 954 seconds of it in the spec check. The spec check alone (`signoff run
-signoff/sram6t.toml --only spec`, four cores each, at the same time) took 2,210 CPU seconds at commit 234cd82
-against 1,878 at 93ac0eb, 1.18 times. The weak samples run in a short form of the rcrt bench, the sound samples in a
-shorter one, and the rcrt decks use ngspice's KLU solver (`doc/detection.md`, Sequence and Run time). Machines of
-our kind differ up to 3 times in ngspice speed: on the slowest one seen, where CI took 40 minutes 35 seconds at
-93ac0eb, the same ratio gives about 48 minutes, an estimate and not a run.
+either fails. It does not run the sizing search, the shmoo or the calibration. On a clean clone of commit dc020f0
+with an empty HOME, pinned to 2 cores (`taskset`), it took 32 minutes 7 seconds and 3,600 CPU seconds, 1,612
+seconds of it in the spec check. A clean clone of commit 3a07b4e ran at the same time on two other cores of the same
+8-core machine and took 33 minutes 1 second and 3,714 CPU seconds, 1,689 seconds in the spec check, so the mended
+column costs no more. Commit b294974 took 22 minutes 3 seconds and 2,475 CPU seconds on an earlier run, so CI times
+compare only between runs made side by side. The weak samples run in a short form of
+the rcrt bench, the sound samples in a shorter one, and the rcrt decks use ngspice's KLU solver (`doc/detection.md`,
+Sequence and Run time). Machines of our kind differ up to 3 times in ngspice speed: the slowest one seen took 40
+minutes 35 seconds at commit 93ac0eb, which ran in about 0.85 of b294974's time side by side, so that machine would
+take about 46 minutes at dc020f0, an estimate and not a run.
 `make steps` compares every transient deck with the same deck at a 1 ps maximum step.
 
 ## Tools
