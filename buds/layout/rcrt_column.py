@@ -68,14 +68,11 @@ def draw(chosen, layout=None):
 
     # RAIL BRIDGES
     # Every row's supply rails cross the clearance, and so does each ratio row's wordline from its driver.
+    rows = tiling.grid(footprint, 2 * blocks.ROWS)
     bridges = db.Region()
     for row in range(2 * blocks.ROWS):
-        if row % 2:
-            trans = db.Trans(db.Trans.M0, db.Vector(0, (row + 1) * height))
-        else:
-            trans = db.Trans(db.Vector(0, row * height))
         for name in ("VSS", "VDD", "WL") if row >= blocks.ROWS else ("VSS", "VDD"):
-            rail = trans * footprint.rails[name]
+            rail = tiling.row_rail(footprint, rows, row, name)
             bridges.insert(db.Box(width, rail.bottom, right, rail.top))
     for bridge in bridges.merged().each():
         box = bridge.bbox()
