@@ -89,8 +89,8 @@ def test_pulseb_load_counts_the_eight_drivers():
 
 
 # RETRIGGER
-# After TRIG falls the chain and the taps recover within about 3 ns at ss_cold, and the datasheet asks for 5 ns of
-# TRIG low before the next rising edge. Tap 3 recovers last.
+# On the schematic one-shot, with 60 fF on PULSEB, the chain and the taps recover within about 3 ns of TRIG's fall at
+# ss_cold, and tap 3 recovers last. The extracted one-shot in rcrt_column recovers more slowly (below).
 RETRIGGER = """* second pulse after a short TRIG low
 xdut trig vdd vdd pulseb vdd vss oneshot
 vvdd vdd 0 {{vdd}}
@@ -128,6 +128,68 @@ def test_retrigger_after_5_ns_low_gives_the_full_width(oneshot_netlist, tmp_path
 def test_retrigger_after_1_ns_low_gives_no_full_pulse(oneshot_netlist, tmp_path):
     widths = retrigger(oneshot_netlist, tmp_path, 1)
     assert len(widths) == 1 or widths[1] < 0.9 * widths[0]
+
+
+# RETRIGGER ON THE EXTRACTED COLUMN
+# The extracted rcrt_column at tap 3, the last to recover, fires three TRIG edges, the second after 5 ns of TRIG low
+# and the third after 10 ns. The test prints the three widths on RWL0 and holds the third to the first.
+COLUMN_RETRIGGER = """* rcrt_column RWL0 over three TRIG edges at tap 3
+xcolumn bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 trig vdd vdd vdd vdd vss rcrt_column
+vvdd vdd 0 {{vdd}}
+vvss vss 0 0
+vtrig trig 0 pwl({points})
+vbl bl 0 {{vdd}}
+vblb blb 0 {{vdd}}
+.control
+set wr_singlescale
+tran 2p {stop}n
+wrdata rwl.dat v(xcolumn.rwl0)
+echo "written = 1"
+.endc
+"""
+RETRIGGER_LOWS_NS = (5, 10)
+
+
+def trig_points(lows_ns):
+    """pwl points of TRIG: low for 1 ns, then 2 ns high before each low time of lows_ns and after the last."""
+    points, time = ["0 0"], 1.0
+    for low in (*lows_ns, None):
+        points += [f"{time:g}n 0", f"{time + 0.03:g}n {{vdd}}", f"{time + 2:g}n {{vdd}}", f"{time + 2.03:g}n 0"]
+        if low is not None:
+            time += 2.03 + low
+    return " ".join(points), time + 5
+
+
+def high_widths(times, values, level):
+    """Widths in ps of the high pulses through the level, in order."""
+    edges = pulse.crossings(times, values, level)
+    return [1e12 * (fall - rise) for (rise, sense), (fall, _) in zip(edges, edges[1:]) if sense > 0]
+
+
+def test_trig_points_space_the_edges():
+    points, stop = trig_points((5, 10))
+    assert points.startswith("0 0 1n 0 1.03n {vdd} 3n {vdd} 3.03n 0 8.03n 0 8.06n {vdd}")
+    assert "20.06n 0 20.09n {vdd} 22.06n {vdd} 22.09n 0" in points and stop == pytest.approx(25.06)
+
+
+@pytest.mark.parametrize("values, widths", [([0, 1, 1, 0, 0, 1, 0], [2, 1]), ([1, 0, 1, 1, 0, 0, 0], [2])])
+def test_high_widths_pair_each_rise_with_the_next_fall(values, widths):
+    assert high_widths([float(time) for time in range(7)], values, 0.5) == pytest.approx([1e12 * w for w in widths])
+
+
+@pytest.mark.parametrize("corner_name", list(corners.load()))
+def test_retrigger_on_the_extracted_column(extraction, tmp_path, corner_name):
+    corner = corners.get(corner_name)
+    points, stop = trig_points(RETRIGGER_LOWS_NS)
+    deck = "\n".join([COLUMN_RETRIGGER.format(points=points, stop=f"{stop:g}"), extraction,
+                      *corners.model_lines(corner), ".end"])
+    result = ngspice.run("column_retrigger", deck, tmp_path, expected=("written",))
+    samples = [[float(word) for word in line.split()] for line in (result.folder / "rwl.dat").read_text().splitlines()]
+    widths = high_widths([sample[0] for sample in samples], [sample[1] for sample in samples], corner.vdd / 2)
+    print(f"{corner_name} tap 3 RWL0 widths from rest, then after TRIG low of "
+          f"{', '.join(f'{low} ns' for low in RETRIGGER_LOWS_NS)}: {', '.join(f'{width:.1f}' for width in widths)} ps")
+    assert len(widths) == 3
+    assert widths[2] == pytest.approx(widths[0], rel=0.001)
 
 
 # THE PULSE ON RWL
