@@ -373,8 +373,9 @@ schematic.
        1 at 0.620 V and code 5 tap 0 at 0.624 V at tt). Near the weak-cell flip level the largest gap between
        settings was 76 mV at tt, 90 mV at ff_hot and 96 mV at sf_hot, wider than the 60 mV detection contrast.
      - serious
-     - The taps step by 6 to 11% of the width instead of 22%. With code steps of 120 to 170 mV at the middle
-       codes, steps of about 7% put the settings most evenly between the codes. A span of 0.15 V each side of
+     - The taps step by 2.3 to 11.1% of the width over the corners on extraction instead of 22%. With code
+       steps of 120 to 170 mV at the middle codes, steps of about 7% put the settings most evenly between the
+       codes. A span of 0.15 V each side of
        the flip level at code 4, as the one-shot issue asked, needs steps of about 18%, which bring the taps onto
        the levels of neighbouring codes, so the taps now span about 0.12 V at code 4 (0.654 to 0.534 V at tt). The largest gaps are 50 mV at tt,
        40 at ss_cold, 57 at ff_hot, 45 at sf_hot and 38 at fs_cold.
@@ -399,9 +400,9 @@ schematic.
        falling one gave no pulse or a short one at ss_cold.
      - minor
      - The new chain has two stages and the tap inverters pull up with 1.26 um, so the selected tap is back
-       within 3 ns at ss_cold. TRIG must stay low for 5 ns before a rising edge, and the bench gives it 10 ns.
-     - ``tests/test_oneshot.py``: at ss_cold a second edge after 5 ns low gives the full width within 1%, and
-       one after 1 ns low gives no full pulse.
+       within 3 ns at ss_cold on the schematic. The bench gives TRIG 10 ns low (o3).
+     - ``tests/test_oneshot.py``: at ss_cold on the schematic a second edge after 5 ns low gives the full width
+       within 1%, and one after 1 ns low gives no full pulse.
    * - o2
      - The pulse bench loads PULSEB with the drivers' input devices only, and measures PULSEB. The RWL pulse
        that the ratio cells see differs from it by up to 50 ps at fs_cold, so the bench's width and the rcrt
@@ -410,6 +411,12 @@ schematic.
      - The bench stays as the issue gives it. ``doc/oneshot.md`` gives the RWL widths next to the bench's.
      - ``tests/test_oneshot.py::test_rwl_width_in_the_column_follows_the_bench`` (taps 0 and 3 at tt within 8%).
        The rcrt bench prints t_pulse_ps on RWL0.
+   * - o3
+     - Found on extraction, not by the reviewer. At ss_cold and tap 3, RWL0's pulse after 5 ns of TRIG low was
+       2.3% short.
+     - minor
+     - ``doc/oneshot.md`` gives 10 ns of TRIG low, which gives the full width.
+     - ``tests/test_oneshot.py::test_retrigger_on_the_extracted_column``.
    * - O4
      - Found on the first layout, not by the reviewer. Extraction made every pulse longer than on the schematic,
        by 34% at tt (tap 0 480 against 358 ps) and by 51% at ss_cold, whose corner also takes the high wire

@@ -146,8 +146,8 @@ tap 2`).
   0.77 mV low at ss_cold. The short forms keep the 10 mV check at release, which the hand-over meets within 0.1 mV.
 - The full form ends with the same hand-over, because PREB's fall couples the weak CUT's Q down by 1.3 mV at
   ss_cold and 1.6 mV at ff_hot, which the open cannot restore before the stress.
-- In the short forms TRIG rises 3.9 ns after t = 0, under the one-shot's 5 ns low time. The operating point has
-  already settled the delay chain, and the pulse width is that of the full form within 0.03 ps. In the full form
+- In the short forms TRIG rises 3.9 ns after t = 0, with no pulse before it. The operating point has already
+  settled the delay chain, and the pulse width is that of the full form within 0.03 ps. In the full form
   TRIG has been low for the whole run.
 - The probe runs in the code pass only. The inverse pass keeps BL at VDD through the same points (a pwl level of
   vdd*inverse), so that alterparam and reset still run one deck, and c_bitline_ff comes from the code pass.

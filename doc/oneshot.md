@@ -23,9 +23,10 @@ The devices and their sizes are in `buds/blocks.py` (`ONESHOT`), from which `pyt
 - Two inverters buffer TRIG into START. START feeds one input of the NAND2 pulse former and a chain of two
   inverters, which are skewed for the rising edge of START (nMOS 1.68 um in the first, pMOS 3.78 um in the second).
 - The chain drives four alike tap inverters (1.26 um each). Taps 1, 2 and 3 carry nMOS capacitors of 1.3, 5.4 and
-  7.7 um by 0.5 um, with drain, source and body at VSS, so each tap falls 6 to 11% later than the one before. The
-  capacitors of taps 2 and 3 were set on the extracted cell, because the multiplexer's first half carries more wire
-  than its second. Each tap is an odd number of inversions from TRIG, so every tap is high while TRIG is low.
+  7.7 um by 0.5 um, with drain, source and body at VSS, so each tap falls later than the one before, by 2.3 to
+  11.1% of the width over the corners (Widths). The capacitors of taps 2 and 3 were set on the extracted cell,
+  because the multiplexer's first half carries more wire than its second. Each tap is an odd number of inversions
+  from TRIG, so every tap is high while TRIG is low.
 - A two-level transmission-gate multiplexer (1.26 um gates) passes the selected tap to the NAND2. T0 picks within
   each pair of taps and T1 between the pairs, and both senses of each select come from two local inverters. With T0
   itself on one gate of each pair, the steps came out uneven (21, 32 and 19 ps at tt on the schematic).
@@ -35,9 +36,16 @@ The devices and their sizes are in `buds/blocks.py` (`ONESHOT`), from which `pyt
 
 While TRIG is low, START is low and the former's output is high whatever the multiplexer passes, so a tap change
 cannot make a pulse, and PULSEB is high at power-up. A falling TRIG ends a pulse at once and makes none. A pulse
-lasts the selected tap's delay however long TRIG stays high, as long as TRIG stays high past the longest tap. TRIG
-must then stay low for 5 ns before the next rising edge, because the chain and the taps take up to 3 ns to
-recover at ss_cold (`tests/test_oneshot.py`).
+lasts the selected tap's delay however long TRIG stays high, as long as TRIG stays high past the longest tap.
+
+After TRIG falls, the chain and the taps need time to recover, and a rising edge that comes too soon gives a shorter
+pulse. On the extracted rcrt_column at ss_cold and tap 3, the pulse on RWL0 after 5 ns of TRIG low is still shorter
+than the first: 1026.1 against 1049.8 ps, 2.3% short, about the step from tap 1 to tap 2 there (Widths). A test
+fired that soon runs at a shorter width than the calibrated one. After 10 ns of TRIG low the pulse is the first's
+width within 0.1 ps at every corner, and 10 ns is the low time that the pulse bench gives. The run tries no low
+time between 5 and 10 ns. The figures are printed by
+`python3 -m pytest -s tests/test_oneshot.py -k extracted_column` after `make extract` at commit a3c338f, where
+`test_retrigger_on_the_extracted_column` holds the width after 10 ns low to the first within 0.1%.
 
 ## Widths
 
@@ -111,7 +119,7 @@ cell's slow devices, and a little fast at ff_hot, where the low capacitance does
 
 ## Taps and codes
 
-The taps step by 6 to 11% of the width, so that they fall between the ratio codes. The aim is that the settings
+The tap steps (Circuit) are small, so that the taps fall between the ratio codes. The aim is that the settings
 near each corner's weak-cell flip level lie at most 60 mV apart, the detection contrast at ss_cold. Wider tap steps
 bring taps onto the levels of neighbouring codes and leave larger gaps (`doc/design_review.rst`, O2).
 `python3 -m buds.oneshot` runs every code from 1 to 7 at every tap on the schematic column with the bitlines
