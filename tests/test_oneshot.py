@@ -131,8 +131,8 @@ def test_retrigger_after_1_ns_low_gives_no_full_pulse(oneshot_netlist, tmp_path)
 
 
 # RETRIGGER ON THE EXTRACTED COLUMN
-# The extracted rcrt_column at tap 3, the last to recover, fires three TRIG edges, the second after 5 ns of TRIG low
-# and the third after 10 ns. The test prints the three widths on RWL0 and holds the third to the first.
+# The extracted rcrt_column at tap 3, the longest, fires three TRIG edges, the second after 5 ns of TRIG low and
+# the third after 10 ns. The test prints the three widths on RWL0 and holds the third to the first.
 COLUMN_RETRIGGER = """* rcrt_column RWL0 over three TRIG edges at tap 3
 xcolumn bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 trig vdd vdd vdd vdd vss rcrt_column
 vvdd vdd 0 {{vdd}}
