@@ -12,9 +12,9 @@ FRESH_SEED ?= 1
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all packages start size netlists layout picture extract signoff shmoo calibrate steps test clean
+.PHONY: all packages start size netlists layout rules picture extract signoff shmoo calibrate steps test clean
 
-all: packages build/search/evaluations.csv netlists layout extract build/calibrate/settings.md signoff
+all: packages build/search/evaluations.csv netlists layout rules extract build/calibrate/settings.md signoff
 
 # PACKAGES
 # The packages that Buds imports are listed once, in pyproject.toml. Only they are installed, not Buds itself,
@@ -70,6 +70,10 @@ layout: $(LAYOUTS)
 build/gds/%.gds: design/sizing.toml buds/blocks.py $(wildcard buds/layout/*.py)
 	@mkdir -p $(@D)
 	$(PYTHON) -m buds.layout.$* $@
+
+# The kit rules that the sign-off decks do not hold our cells to, checked by our own script.
+rules: $(LAYOUTS)
+	$(PYTHON) -m buds.layout.drc $(LAYOUTS)
 
 # Picture sizes in pixels, width and height, for the tall and wide blocks
 PICTURE_rwl_driver = --width 600 --height 420

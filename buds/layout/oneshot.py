@@ -1,5 +1,3 @@
-"""The test one-shot: eight rows one bitcell high that continue the column cells' rows to the right."""
-
 import random
 import sys
 from dataclasses import dataclass
@@ -470,16 +468,20 @@ class Row:
             placed.joins[net] = self.met1(*boxes)
 
         # IMPLANTS
-        # Boxes run to the row edge, where the neighbouring row's implant of the same kind takes them up.
+        # Boxes enclose their islands by n/psd.5a and run to the row edge, where the neighbouring row's implant
+        # of the same kind takes them up.
+        grow = nm("n/psd.5a")
         if block.kind == "caps":
-            self.implants.append(["nsdm", placed.x0, 0, placed.right, self.h.height])
+            left = min(box.left for box in islands.values()) - grow
+            right = max(box.right for box in islands.values()) + grow
+            self.implants.append(["nsdm", left, 0, right, self.h.height])
         else:
             if "lower" in islands:
                 box = islands["lower"]
-                self.implants.append(["nsdm", box.left, 0, box.right, box.top + nm("n/psd.5a")])
+                self.implants.append(["nsdm", box.left - grow, 0, box.right + grow, box.top + grow])
             if "upper" in islands:
                 box = islands["upper"]
-                self.implants.append(["psdm", box.left, box.bottom - nm("n/psd.5a"), box.right, self.h.height])
+                self.implants.append(["psdm", box.left - grow, box.bottom - grow, box.right + grow, self.h.height])
 
     def contact_row_gates(self, placed):
         cell, block, s = self.cell, placed.block, placed.section

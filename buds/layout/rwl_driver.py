@@ -1,5 +1,3 @@
-"""The ratio wordline driver: RWL = RWLIN or PULSE as one NAND2 of the inverted inputs, one bitcell high."""
-
 import sys
 from dataclasses import dataclass
 
@@ -191,12 +189,12 @@ def plan(devices=None, chosen=None):
     pa_bottom = min(p_bottom, ntap_bottom - nm("difftap.3") - wpa)
     if pa_bottom + wpa + nm("poly.8") + nm("poly.5") > ntap_bottom:
         raise RuleError("the inverter gate end cap cannot keep poly.5 from the n-well tap")
-    # Where the inverter pMOS drops below the NAND row, the step keeps difftap.1 of plain diffusion beside
-    # its gate: the kit's Magic rules do not count a low-Vt channel as diffusion there.
+    # Where the inverter pMOS drops below the NAND row, the step stands poly.7 from the inverter's gate, and
+    # poly.4 from the last NAND gate's poly, which runs on down past it to the contact row.
     pa_left = notch
     if pa_bottom < p_bottom:
-        pa_left = min(notch, a_left - nm("difftap.1"))
-        if pa_left < gates[3][0] + gates[3][1] + nm("difftap.1"):
+        pa_left = min(notch, a_left - nm("poly.7"))
+        if pa_left < gates[3][0] + gates[3][1] + nm("poly.4"):
             raise RuleError("the step under the inverter pMOS comes too near the last NAND gate")
     nwell_step = pa_left - nm("difftap.8")
     if pa_bottom < p_bottom and nwell_step < nm("difftap.9"):

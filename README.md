@@ -24,7 +24,7 @@ ngspice decks. Every block is judged by `signoff` after extraction at the five c
 | `make test` | installs the Python packages, extracts the layouts and runs the tests |
 
 Other targets: `make size` runs the sizing search again and rewrites `design/sizing.toml`, `make netlists`, `make
-layout`, `make extract` and `make signoff`. The search takes `SEARCH_EVALUATIONS` (300), `SEARCH_SEED` (1) and
+layout`, `make rules`, `make extract` and `make signoff`. The search takes `SEARCH_EVALUATIONS` (300), `SEARCH_SEED` (1) and
 `WORKERS` (all cores) from the command line. It runs 25 ngspice decks an evaluation, 22 CPU seconds for the
 committed sizing. On a clean clone with 2 cores (`make size WORKERS=2`) 300 evaluations took 52 minutes at commit
 cb1a405, and 22 minutes with five runs at once on an 8-core machine. It starts from `design/start.toml`, the first
@@ -44,6 +44,12 @@ every layout, extracts it and simulates the benches on the extracted netlists at
 Only a last line of SIGNOFF PASS is signed off. What is not met or not built yet is listed in `signoff/pending`,
 which CI prints.
 
+The kit's rules nsd.5a, nsd.5b, psd.5a, psd.5b (implant enclosure of diffusion and tap) and poly.7 (diffusion
+beyond a gate) are not checked by `signoff`. The kit's KLayout deck has none of them, and Magic reads the implants
+only as device types. Our own check, `make rules` (`python3 -m buds.layout.drc` on every GDS), holds each layout to
+them, and `make` and `make test` run it. A rule that it finds failing is listed under Known issues, by cell and rule,
+and not in `signoff/pending`.
+
 CI (`.ci/run`) builds every netlist and layout from source, runs `make test` and `signoff run` whole, and fails when
 either fails. It does not run the sizing search, the shmoo or the calibration. On a clean clone of commit dc020f0
 with an empty HOME, pinned to 2 cores (`taskset`), it took 32 minutes 7 seconds and 3,600 CPU seconds, 1,612
@@ -56,6 +62,11 @@ Sequence and Run time). Machines of our kind differ up to 3 times in ngspice spe
 minutes 35 seconds at commit 93ac0eb, which ran in about 0.85 of b294974's time side by side, so that machine would
 take about 46 minutes at dc020f0, an estimate and not a run.
 `make steps` compares every transient deck with the same deck at a 1 ps maximum step.
+
+## Known issues
+
+`make rules` finds none of its rules failing on the layouts of this tree, and `tests/test_drc.py` holds each of the
+six layouts to that in `make test`.
 
 ## Tools
 

@@ -64,7 +64,7 @@ alone, for the sizing search.
 ## Figures
 
 The table gives the cell rows at every corner. The extracted figures come from `signoff run signoff/sram6t.toml`
-at commit fdf415b (DRC, LVS and extraction clean), and the schematic figures from
+at commit fdf415b (clean in signoff's DRC, LVS and extraction), and the schematic figures from
 `signoff sim signoff/sram6t.toml BENCH --schematic --samples 0` at the same commit.
 
 | corner | hold SNM (mV) | read SNM (mV) | write margin (mV) | read current (uA) | leakage (nA) |
