@@ -197,6 +197,19 @@ def test_driver_inverter_finger_limit():
     assert rwl_driver.plan().wna == 420
 
 
+def test_driver_step_beside_the_inverter_gate():
+    p = rwl_driver.plan()
+    assert p.pa_bottom < p.p_bottom
+    assert p.gates[4][0] - p.pa_left == nm("poly.7")
+    assert p.pa_left - (p.gates[3][0] + p.gates[3][1]) == nm("poly.4") + 15
+
+
+def test_driver_step_too_near_the_last_nand_gate():
+    # An inverter pMOS as wide as a NAND finger leaves its gate unpushed, 0.28 um from the last NAND gate.
+    with pytest.raises(RuleError, match="the step under the inverter pMOS comes too near the last NAND gate"):
+        rwl_driver.plan(changed(blocks.RWL_DRIVER, "MPA", w_um=0.825))
+
+
 @pytest.mark.parametrize("first, second", [(1.6, 1.65), (1.65, 1.6)])
 def test_driver_unequal_pmos_fingers(first, second):
     devices = changed(changed(blocks.RWL_DRIVER, "MP1", w_um=first), "MP2", w_um=second)

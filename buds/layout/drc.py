@@ -27,10 +27,10 @@ class Finding:
     rule: str
     pairs: list     # db.EdgePair, in database units
 
-    def places(self, dbu=rules.DBU_UM):
-        """Centres of the failing edge pairs in um, bottom to top and left to right."""
+    def places(self):
+        """Centres of the failing edge pairs in um, sorted by x, then y."""
         centres = [pair.bbox().center() for pair in self.pairs]
-        return sorted((round(point.x * dbu, 3), round(point.y * dbu, 3)) for point in centres)
+        return sorted((round(point.x * rules.DBU_UM, 3), round(point.y * rules.DBU_UM, 3)) for point in centres)
 
 
 def read(path):
