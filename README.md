@@ -24,8 +24,8 @@ ngspice decks. Every block is judged by `signoff` after extraction at the five c
 | `make test` | installs the Python packages, extracts the layouts and runs the tests |
 
 Other targets: `make size` runs the sizing search again and rewrites `design/sizing.toml`, `make netlists`, `make
-layout`, `make rules`, `make extract` and `make signoff`. The search takes `SEARCH_EVALUATIONS` (300), `SEARCH_SEED` (1) and
-`WORKERS` (all cores) from the command line. It runs 25 ngspice decks an evaluation, 22 CPU seconds for the
+layout`, `make rules`, `make extract` and `make signoff`. The search takes `SEARCH_EVALUATIONS` (300), `SEARCH_SEED`
+(1) and `WORKERS` (all cores) from the command line. It runs 25 ngspice decks an evaluation, 22 CPU seconds for the
 committed sizing. On a clean clone with 2 cores (`make size WORKERS=2`) 300 evaluations took 52 minutes at commit
 cb1a405, and 22 minutes with five runs at once on an 8-core machine. It starts from `design/start.toml`, the first
 sizing from the hand equations, which `make start` writes again. `python3 -m buds.oneshot` runs every ratio code at
@@ -34,8 +34,7 @@ rcrt bench at every code and tap at every corner through `signoff sim` and rewri
 `make calibrate` runs each candidate of that table with the 40 sound samples of sign-off, picks each corner's code
 and tap and rewrites `calibration/codes.toml`, which the bench reads, with its report `calibration/report.md`
 (`doc/calibration.md`). `FRESH_SAMPLES` (200) and `FRESH_SEED` (1) set the fresh draw that `make calibrate` runs at
-the chosen settings as a score.
-Built files go to `build/`.
+the chosen settings as a score. Built files go to `build/`.
 
 ## Sign-off
 

@@ -102,10 +102,10 @@ must be at least 13 ns (`doc/design_review.rst`, B2).
 | rcrt_column | 19.730 x 45.450 | 896.73 |
 
 The areas come from `signoff run signoff/sram6t.toml --only drc,lvs,pex` on the tree of commit 0a59160, in which
-signoff's DRC, LVS and extraction passed for all six cells. The one-shot sets the column's width. The supply straps of ratio8,
-array8x8 and rcrt_column keep 2.5 um from the bitlines, and so do the one-shot and the drivers in rcrt_column
-(`doc/detection.md`, Bitline load), which adds 2.36 um to the width of each of the three blocks and 2.5 um more to
-rcrt_column's.
+signoff's DRC, LVS and extraction passed for all six cells. The one-shot sets the column's width. The supply straps
+of ratio8, array8x8 and rcrt_column keep 2.5 um from the bitlines, and so do the one-shot and the drivers in
+rcrt_column (`doc/detection.md`, Bitline load), which adds 2.36 um to the width of each of the three blocks and 2.5
+um more to rcrt_column's.
 
 ## Pattern test
 

@@ -60,8 +60,9 @@ the supply. If it comes only once the supply is within 1% of its value, PULSEB s
 power-up counts as a pulse. `pulses` is the number of low pulses after that, and the widths (ps) go to taps 0 to 3
 in order only when there are exactly four.
 
-The widths come from `signoff run signoff/sram6t.toml` at commit 98be6e8 (extracted, and clean in signoff's DRC and LVS), and the
-schematic widths from `signoff sim signoff/sram6t.toml pulse --schematic --samples 0` at the same commit.
+The widths come from `signoff run signoff/sram6t.toml` at commit 98be6e8 (extracted, and clean in signoff's DRC and
+LVS), and the schematic widths from `signoff sim signoff/sram6t.toml pulse --schematic --samples 0` at the same
+commit.
 
 | corner | tap 0 (ps) | tap 1 (ps) | tap 2 (ps) | tap 3 (ps) | least step (ps) | largest ratio |
 | --- | --- | --- | --- | --- | --- | --- |
