@@ -169,6 +169,16 @@ def test_layout_without_diffusion_fails(tmp_path):
         drc.check(written(tmp_path, [("poly", 0, 0, 150, 500)]))
 
 
+def test_other_database_unit_fails(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.005
+    layout.create_cell("coarse").shapes(layout.layer(*rules.layer("diff"))).insert(db.Box(0, 0, 100, 100))
+    path = tmp_path / "coarse.gds"
+    layout.write(str(path))
+    with pytest.raises(drc.CheckError, match="database unit 0.005 um"):
+        drc.check(path)
+
+
 def test_two_top_cells_fail(tmp_path):
     layout = db.Layout()
     layout.dbu = rules.DBU_UM
